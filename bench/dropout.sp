@@ -1,0 +1,44 @@
+* Kreslo dropout at the bench load
+
+.include ../spice/ldo_bias.spice
+.include ../spice/ldo_ea.spice
+.include ../spice/ldo_pass.spice
+.include ../spice/ldo_div.spice
+.include ../spice/ldo_pg.spice
+.include ../spice/kreslo_ldo.spice
+.include tb.inc
+.param vdd=1.08 iload=2m
+
+* supply held at 1.2 V, then ramped down 8 mV/us to 0.2 V under the corner's supply
+VS vs 0 pwl(0 1.2 5u 1.2 45u {vdd-0.2})
+RS vs vdd 1
+VR vr 0 0.75
+RR vr vref 1k
+
+* enable at 0.2 us, clamp release at 1.6 us
+VEN ens 0 pwl(0 0 0.2u 0 0.2002u 1.2)
+VCL cls 0 pwl(0 0 1.6u 0 1.6002u 1.2)
+XEN en ens vdd 0 tb_ctl
+XCL clamp_n cls vdd 0 tb_ctl
+
+* macro, power-good buffer and load
+XDUT vdd 0 vref en clamp_n vout pg kreslo_ldo
+XPGL pgbuf pg vdd 0 sg13g2_buf_2
+VSET set 0 {iload}
+XLOAD vout 0 set tb_load
+
+.tran 5n 45u
+
+.control
+save vout vdd
+run
+meas tran vout_before_en find v(vout) at=0.19u
+meas tran vout_ref avg v(vout) from=4u to=5u
+let threshold = 0.99*vout_ref
+meas tran t_drop when v(vout)=$&threshold fall=1
+meas tran vdd_drop find v(vdd) at=t_drop
+meas tran vout_drop find v(vout) at=t_drop
+let dropout_mv = (vdd_drop - vout_drop)*1000
+print dropout_mv
+.endc
+.end
