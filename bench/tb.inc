@@ -3,7 +3,7 @@
 * load: 20 pF of MIM and a current that folds back below 0.3 V
 .subckt tb_load OUT VSS SET
 XC OUT VSS cap_cmim w=115.47u l=115.47u
-BI OUT VSS I = v(SET) * min(1, max(v(OUT, VSS), 0) / 0.3)
+BI OUT VSS I = v(SET) * min(1, v(OUT, VSS) / 0.3)
 .ends
 
 * control edge through 1 kOhm into a kit buffer

@@ -1,0 +1,35 @@
+# Kreslo build and sign-off
+
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT_BENCHES := reg dropout loop step iq start psrr noise wakeup hold pd
+
+include mk/seq.mk
+
+.PHONY: all build generated sim test clean
+
+all: sim
+
+build: seq generated
+
+# Check that the committed generated netlists match their generators
+generated:
+	python3 spice/ldo_div.py
+	git diff --exit-code -- spice/ldo_div.spice
+
+# Simulate the macro at the typical corner and print the table
+sim: build
+	$(SIGNOFF) sim signoff/kreslo.toml $(TT_BENCHES) --corner tt --samples 0
+	cat build/signoff/kreslo/spec/table.md
+
+# Sign off every configuration
+test: build
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
