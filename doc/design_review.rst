@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again when its architecture changed. Each reviewer
+read only the specification and the plan, worked concrete cases at the worst corner, and reported
+the faults that could be shown. The table keeps each failing case, its severity, the fix made to the
+design or the reason for none, and the test or run that covers it. R1 to R10 come from the first
+review of the plan. S1 to S3 come from a second reading of the plan. V1 to V5 come from the review
+of the changed plan (the READY filter, the pass sized for slow and hot, and the static-error floor
+at every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the pass clamped, an ideal load current can only flow backwards through the divider and
+       drives VOUT hundreds of volts negative before enable.
+     - Blocks the transient rows
+     - The bench load (``tb_load`` in ``bench/tb.inc``) scales its current by min(1, V/0.3), and every
+       transient bench prints ``vout_before_en``.
+     - reg, step, iq, dropout, wakeup, hold (``vout_before_en``)
+   * - R2
+     - A pass sized for 50 ohm carries only 1.5 mA at Vsd = Vov = 0.15 V at ss_cold.
+     - Blocks dropout
+     - The pass is sized by current: 400 um at L = 0.15 um needs Vsg of 0.64 V for 2 mA at Vsd
+       0.15 V and VDD 1.04 V at ss_cold, so GATE may sit at 0.40 V. Its leakage is about 1.3 uA at
+       ff_hot.
+     - dropout at ss_cold, pd at ff_hot
+   * - R3
+     - Clocked synchronisers cost about 6 uA at ff_hot, and a sequencer in d_cosim draws nothing in
+       the power-down bench.
+     - Blocks ipd
+     - One kit clock gate (sg13g2_lgcp_1) in front of every flop, enabled by en or a state other
+       than OFF. The pd bench runs the sequencer's gate-level netlist at transistor level with the
+       clock running.
+     - pd at ff_hot
+   * - R4
+     - Driving FB_EA from an ideal source leaves the pole of the divider's tap resistance and the
+       amplifier's input capacitance out of the measured loop.
+     - The pm row measures another loop
+     - Tian's double injection at the feedback net of ``kreslo_core``, with the divider and the
+       amplifier's input loading each other.
+     - loop at every corner and both loads
+   * - R5
+     - With VOUT near 0.879 V at ss_cold, power-good has 5 mV of overdrive against about 6 mV of
+       combined sigma, and many parts never raise READY.
+     - Product failure
+     - The static error is held to 10 mV below 0.900 V, and PG is judged in every mismatch sample.
+     - pg_mc and vout_floor
+   * - R6
+     - The 5T's systematic offset, (V_GATE - V_DIODE)/A, is 15 to 24 mV with a short-L pair.
+     - Costs the vout margin
+     - Pair 4u/4u and mirror 32u/2u. The mirror diode and the pass gate sit within about 0.15 V of
+       each other from 50 uA to 2 mA.
+     - vout and vout_floor at every corner and line
+   * - R7
+     - The last exit from the 2 % band fails for a monotonic rise and reports the exit, not the
+       re-entry, after an overshoot.
+     - Blocks wakeup
+     - The figure is the later of READY and the last crossing of each band edge, measured
+       separately.
+     - wakeup at every corner
+   * - R8
+     - The light-load unity-gain frequency was close to gm(pass)/C_L at ff_hot.
+     - Blocks pm after extraction
+     - A fixed tail of half of IB and Cc of 1 pF hold the light-load unity-gain frequency near
+       1.7 MHz, against an output pole near 9 MHz at 50 uA.
+     - loop at ff_hot and 50 uA
+   * - R9
+     - Leaving the adaptive mirror off the tail fails no locked row.
+     - Blocks the fault check
+     - The project row ugf_gain holds the full-load unity-gain frequency to at least 3 times the
+       light-load one, and the planted fault aims at it.
+     - loop at 2 mA, fault ``adaptive_off.patch``
+   * - R10
+     - A budget of 21 mV plus 2.5 sigma covers one sample, not the lowest of 30.
+     - Costs vout_mc margin
+     - Mismatch sigma is budgeted at 4 mV with the static floor at 0.890 V.
+     - vout_mc and vout_sigma
+   * - S1
+     - A permitted 50 uA to 2 mA step pulls VOUT below the 0.873 V trip for longer than a 4-cycle
+       filter, so READY falls in normal use.
+     - Product failure
+     - In READY, ready drops only after pg has been low for 128 cycles (2.56 us).
+     - hold (row ready_hold) at every corner
+   * - S2
+     - At slow, 105 C and 1.08 V the gate floor rises and the pass loses mobility, which no row
+       covered.
+     - Product failure
+     - The pass (400 um) is sized against that corner too.
+     - vout_ss_hot and pg_ss_hot
+   * - S3
+     - The 20 mV static budget outside ss_cold leaves about 6 % of parts without PG at 1.08 V and
+       2 mA.
+     - Product failure
+     - The 0.890 V floor holds at every corner and supply, and PG is judged over mismatch at tt and
+       ff_hot at 1.08 V and 2 mA as well.
+     - vout_floor and pg_mc_1v08
+   * - V1
+     - A 5T comparator output falls only to its tail node, near 0.5 V at ff, 105 C and 1.08 V, so a
+       minimum inverter after it never switches.
+     - Product failure
+     - The output stage is a PMOS with a current-source load, sized to the comparator's own mirror,
+       so it trips where the two mirror sides are equal at every corner.
+     - pg_ss_hot, pg_mc_1v08 at ff_hot
+   * - V2
+     - A 0.890 V floor taken over the mismatch samples fails about half the time, because the
+       lowest of 30 samples sits near 2 sigma below the mean.
+     - Blocks a project row
+     - vout_floor is judged on the nominal runs only, and the samples are judged by vout_mc and
+       pg_mc.
+     - vout_floor (no samples)
+   * - V3
+     - Gate slew after the clamp releases takes longer than 0.35 us with a 1 to 2 uA tail.
+     - Costs margin
+     - None needed. The rise is Miller-limited near 1 V/us, which still leaves wake-up well inside
+       5 us and the 160-cycle timeout.
+     - wakeup at every corner
+   * - V4
+     - The sense ratio is nearer 1/300 than 1/400, because the sense drain sits at the ISNS diode.
+     - Minor
+     - None needed. The measured sense current (6 uA at 2 mA) sets the tail, and the adaptive cap
+       bounds it.
+     - loop (ugf_gain, pm)
+   * - V5
+     - The dropout point lies at VDD near 1.04 V, not 1.08 V.
+     - Minor
+     - The pass and gate budgets are taken at 1.04 V.
+     - dropout at ss_cold
+   * - D1
+     - With an unlimited adaptive tail, a fully-on pass at start-up feeds the tail more current than
+       the mirror load carries, and GATE latches low with VOUT at VDD.
+     - Product failure
+     - The adaptive mirror's source goes through XMCAP, which caps it at 12 times IB, and the mirror
+       load carries the capped tail.
+     - reg, step and wakeup start-up at every corner
