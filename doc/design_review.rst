@@ -69,8 +69,8 @@ at every corner).
    * - R8
      - The light-load unity-gain frequency was close to gm(pass)/C_L at ff_hot.
      - Blocks pm after extraction
-     - A fixed tail of half of IB and Cc of 1 pF hold the light-load unity-gain frequency near
-       1.7 MHz, against an output pole near 9 MHz at 50 uA.
+     - A fixed tail of half of IB and Cc of 0.8 pF hold the light-load unity-gain frequency at
+       2.2 MHz at ff_hot, about a quarter of gm(pass)/C_L at 50 uA.
      - loop at ff_hot and 50 uA
    * - R9
      - Leaving the adaptive mirror off the tail fails no locked row.

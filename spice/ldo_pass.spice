@@ -13,9 +13,9 @@ XMS ISNS GATE VDD VDD sg13_lv_pmos w=1u l=0.15u
 * gate clamp, holds GATE at VDD against the amplifier while CLAMP_N is low
 XMC GATE CLAMP_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* Miller capacitor, 1 pF
-* It keeps the light-load unity-gain frequency near 1.5 MHz, a fifth of gm(pass)/C_L at 50 uA.
-XCC GATE VOUT cap_cmim w=25.8u l=25.8u
+* Miller capacitor, 0.8 pF
+* It puts the light-load unity-gain frequency near 2 MHz, about a quarter of gm(pass)/C_L at 50 uA.
+XCC GATE VOUT cap_cmim w=23.1u l=23.1u
 
 * wire loads
 XCV VOUT VSS cparasitic c=20f

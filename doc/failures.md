@@ -14,8 +14,14 @@ corner.
 ## Full-load bandwidth gain below 3
 With a 2.2 uA fixed tail, k = 2 and Cc = 2 pF, the full-load unity-gain frequency was only 2.5
 times the light-load one at ff_hot, because the 1/N sense current was compressed by the cap and
-the input pair left weak inversion. The fixed tail was halved, k was raised to 3 and Cc was cut to
-1 pF. The ratio is now 3.3 to 3.7 at the three corners, in the loop bench with an ideal bias.
+the input pair left weak inversion. The fixed tail was halved and k was raised to 3, and Cc was cut
+to 1 pF to hold the light-load bandwidth. The ratio became 3.3 to 3.7 at the three corners, in the
+loop bench with an ideal bias.
+
+## Supply rejection at light load just under 25 dB
+With Cc at 1 pF, the light-load loop gain at 100 kHz gave 24.4 dB at ss_cold and 50 uA. Cc was cut
+to 0.8 pF, which raises the light-load unity-gain frequency to 2.2 MHz at ff_hot and the rejection
+to 26 to 27 dB, while the phase margin stays at 60 degrees or more.
 
 ## Load regulation spent the static-error margin
 With a 4u/2u input pair and a 12u/1u mirror, VOUT fell to 0.888 V at 2 mA, 1.08 V, slow and 105 C,
