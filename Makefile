@@ -6,7 +6,7 @@ TT_BENCHES := reg dropout loop step iq start psrr noise wakeup hold pd
 
 include mk/seq.mk
 
-.PHONY: all build generated sim test clean
+.PHONY: all build generated sim test crossings clean
 
 all: sim
 
@@ -33,3 +33,8 @@ test: build
 
 clean:
 	rm -rf build
+
+# Run the shortest benches at the crossings of the specification's ranges (outside CI)
+crossings: build
+	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md

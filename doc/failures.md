@@ -70,3 +70,11 @@ moves no figure by more than about 1 pA per node.
 A short en pulse could leave a 1 in the en synchroniser with the clock already stopped, and a
 shortened first clock pulse on the next wake could then upset the state register. The clock-gate
 enable now also holds while the en synchroniser is not empty, which drains it in two cycles.
+
+## Bandwidth ratio just under 3 at fast, 105 C and 1.08 V
+At the ff_hot_low crossing (doc/crossings.md) the full-load unity-gain frequency is 2.97 times the
+light-load one. Three attempts were made. Four adaptive copies (k = 4) gave 2.99 and cost 4 degrees
+of phase margin. A wider pair (8u/4u) gave 3.25 but raised the gate floor, so dropout at ss_cold
+went to 308 mV. A fixed tail of 2/5 of IB gave 2.97, because the ratio there is set by the
+full-load bandwidth. The design keeps k = 3, the 4u/4u pair and a fixed tail of IB/2, and the case
+stays open.
