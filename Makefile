@@ -35,6 +35,8 @@ clean:
 	rm -rf build
 
 # Run the shortest benches at the crossings of the specification's ranges (outside CI)
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs,tt_hot_high
+
 crossings: build
-	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start --samples 0 --out build/crossings
+	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start --corner $(CROSSINGS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md

@@ -2,8 +2,10 @@
 
 The three sign-off corners leave out some crossings of the process, supply, temperature and passive
 ranges. The shortest bench of each block was run once at six more corners, outside CI, with
-`make crossings`. That target runs `signoff sim sweeps/crossings.toml reg loop step start
---samples 0`, and the figures below come from the schematic (no layout is extracted yet).
+`make crossings`. That target runs the reg, loop, step and start benches through
+`sweeps/crossings.toml`, which adds the six corners to the sign-off configuration, with no
+mismatch samples. The figures below come from the schematic (no layout is extracted yet), and each
+row is taken over the loads and supplies that its sign-off row names.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -16,7 +18,7 @@ ranges. The shortest bench of each block was run once at six more corners, outsi
 
 | Figure | Bar | Worst | Where |
 |---|---|---|---|
-| VOUT at 50 uA and 2 mA | 0.890 to 0.927 V | 0.8951 V | ss_hot, 2 mA |
+| VOUT over line and load | 0.890 to 0.927 V | 0.8951 V | ss_hot, 2 mA, 1.08 V |
 | PG over VDD | at least 0.9 | 0.99997 | ff_hot_low, 50 uA |
 | Phase margin | at least 45 degrees | 58.7 degrees | ff_cold_low, 2 mA |
 | Full-load over light-load unity-gain frequency | at least 3 | 2.97 | ff_hot_low, 2 mA |
