@@ -4,6 +4,8 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := reg dropout loop step iq start psrr noise wakeup hold pd
 
+.DEFAULT_GOAL := all
+
 include mk/seq.mk
 
 .PHONY: all build generated sim test crossings clean
@@ -19,8 +21,8 @@ generated:
 
 # Simulate the macro at the typical corner and print the table
 sim: build
-	$(SIGNOFF) sim signoff/kreslo.toml $(TT_BENCHES) --corner tt --samples 0
-	cat build/signoff/kreslo/spec/table.md
+	$(SIGNOFF) sim signoff/kreslo.toml $(TT_BENCHES) --corner tt --samples 0 --out build/sim
+	cat build/sim/spec/table.md
 
 # Sign off every configuration
 test: build

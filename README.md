@@ -27,7 +27,44 @@ tail, so the loop's unity-gain frequency follows the output pole as the load gro
 
 ## Results
 
-RESULTS_TABLE
+The table is the spec/table.md of `make test` (`signoff run signoff/kreslo.toml`) on this
+revision. Every figure comes from the schematic, with the kit's wire loads on the long nets,
+because no layout is drawn or extracted yet. Rows shown as not measured have no bench yet and
+stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output voltage at 1.2 V, 50 uA and 2 mA, typical corner | at least 0.873, at most 0.927 | 0.90233 | V | tt iload=5e-05 | 0.89919 | 0.90233 | met on the schematic |
+| Output voltage over line (1.08 to 1.32 V), load (50 uA to 2 mA) and all corners | at least 0.873, at most 0.927 | 0.90423 | V | ff_hot iload=5e-05 vdd=1.08 | 0.89727 | 0.90423 | met on the schematic |
+| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 134.12 | mV | ss_cold iload=0.002 | 134.12 | 134.12 | met on the schematic |
+| Output voltage of every mismatch sample at 1.08 V, slow, -40 C | at least 0.865, at most 0.935 | 0.90535 | V | ss_cold iload=5e-05 sample 3 | 0.89475 | 0.90535 | met on the schematic |
+| Standard deviation of the output over mismatch at 1.08 V, slow, -40 C | at most 0.01 | 0.0018923 | V | ss_cold iload=0.002, sigma of 30 samples | 0.001865 | 0.0018923 | met on the schematic |
+| Phase margin of the loop broken at the feedback input, at 50 uA and at 2 mA | at least 45 | 60.029 | deg | ss_cold iload=0.002 | 60.029 | 67.196 | met on the schematic |
+| Undershoot for a 50 uA to 2 mA load step with 1 us edges | at most 100 | 51.492 | mV | ff_hot | 33.088 | 51.492 | met on the schematic |
+| Enable to READY, with the output within 2%, at 2 mA, transistors with the sequencer | at most 5 | 2.6363 | us | ss_cold iload=0.002 | 1.8163 | 2.6363 | met on the schematic |
+| Bias current within 5% of its final value after enable, inside the sequencer's 64-cycle settle count at 50 MHz | at most 1.28 | 0.33628 | us | ss_cold | 0.044144 | 0.33628 | met on the schematic |
+| Ground current at 2 mA | at most 100 | 36.249 | uA | tt iload=0.002 | 36.249 | 36.249 | met on the schematic |
+| Ground current at 50 uA | at most 40 | 17.86 | uA | tt iload=5e-05 | 17.86 | 17.86 | met on the schematic |
+| Power-down supply current | at most 5 | 3.8918 | uA | ff_hot | 3.8918 | 3.8918 | met on the schematic |
+| Supply rejection at 100 kHz | at least 25 | 25.977 | dB | ss_cold iload=5e-05 | 25.977 | 37.861 | met on the schematic (stretch) |
+| Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 104.26 | uV | ff_hot iload=5e-05 | 53.695 | 104.26 | missed on the schematic (stretch) |
+| Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 |  | mV |  |  |  | not measured |
+| Sequencer: failures of the self-checking bench against its reference model | at most 0 |  |  |  |  |  | not measured |
+| Sequencer: unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer layout: violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89727 | V | ss_cold iload=0.002 vdd=1.08 | 0.89727 | 0.90423 | met on the schematic |
+| Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.8951 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.8951 | 0.8951 | met on the schematic |
+| Power-good above 90 % of VDD at 2 mA and 1.08 V with slow devices at 105 C | at least 0.9 | 1 |  | ss_cold iload=0.002 temp=105 vdd=1.08 | 1 | 1 | met on the schematic |
+| Power-good above 90 % of VDD in every mismatch sample at 1.08 V, slow, -40 C | at least 0.9 | 1 |  | ss_cold iload=5e-05 sample 1 | 1 | 1 | met on the schematic |
+| Power-good above 90 % of VDD in every mismatch sample at 1.08 V and 2 mA, typical and fast-hot | at least 0.9 | 0.99994 |  | ff_hot iload=0.002 vdd=1.08 sample 2 | 0.99994 | 1 | met on the schematic |
+| Full-load unity-gain frequency over the light-load one, what the adaptive bias buys | at least 3 | 3.2599 |  | ff_hot iload=0.002 | 3.2599 | 4.1889 | met on the schematic |
+| READY stays high through a 50 uA to 2 mA step with 1 us edges, with the sequencer | at least 0.9 | 0.99812 |  | ss_cold iload=0.002 | 0.99812 | 0.99845 | met on the schematic |
+
+The step bench also prints the overshoot when the load falls from 2 mA to 50 uA in 1 us. It is
+33 to 47 mV over the three corners, and at 50 uA the output takes several microseconds to come back,
+because only the load and the divider discharge the 20 pF once the pass is off.
 
 ## Use
 
@@ -35,6 +72,7 @@ RESULTS_TABLE
 |---|---|
 | `make` | Builds the sequencer, simulates the macro at the typical corner and prints the table |
 | `make test` | The CI check: builds everything from source and runs `signoff run` on each configuration in signoff/ |
+| `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
