@@ -1,6 +1,6 @@
 * Kreslo READY through a load step, sequencer RTL in d_cosim with the macro
 
-.include ../spice/kreslo_ldo.spice
+.include macro.inc
 .include sg13g2_stdcell.spice
 .include tb.inc
 .param vdd=1.2 iload=2m ilight=50u

@@ -1,11 +1,6 @@
 * Kreslo ground current
 
-.include ../spice/ldo_bias.spice
-.include ../spice/ldo_ea.spice
-.include ../spice/ldo_pass.spice
-.include ../spice/ldo_div.spice
-.include ../spice/ldo_pg.spice
-.include ../spice/kreslo_ldo.spice
+.include macro.inc
 .include tb.inc
 .param vdd=1.2 iload=2m
 

@@ -1,11 +1,6 @@
 * Kreslo loop gain, Tian double injection at the feedback net
 
-.include ../spice/ldo_bias.spice
-.include ../spice/ldo_ea.spice
-.include ../spice/ldo_pass.spice
-.include ../spice/ldo_div.spice
-.include ../spice/ldo_pg.spice
-.include ../spice/kreslo_core.spice
+.include macro.inc
 .include tb.inc
 .param vdd=1.2 iload=2m
 

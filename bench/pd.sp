@@ -1,6 +1,6 @@
 * Kreslo power-down current, gate-level sequencer with the clock running
 
-.include ../spice/kreslo_ldo.spice
+.include macro.inc
 .include ../build/seq/kreslo_seq_gl.spice
 .include sg13g2_stdcell.spice
 .include tb.inc

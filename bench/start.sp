@@ -1,10 +1,6 @@
 * Kreslo bias start-up
 
-.include ../spice/ldo_bias.spice
-.include ../spice/ldo_ea.spice
-.include ../spice/ldo_pg.spice
-.include ../spice/ldo_pass.spice
-.include ../spice/ldo_div.spice
+.include macro.inc
 .include tb.inc
 .param vdd=1.2
 .param ten=0.3u tstop=3u

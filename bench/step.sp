@@ -1,11 +1,6 @@
 * Kreslo load step, 50 uA to 2 mA with 1 us edges
 
-.include ../spice/ldo_bias.spice
-.include ../spice/ldo_ea.spice
-.include ../spice/ldo_pass.spice
-.include ../spice/ldo_div.spice
-.include ../spice/ldo_pg.spice
-.include ../spice/kreslo_ldo.spice
+.include macro.inc
 .include tb.inc
 .param vdd=1.2
 
