@@ -25,6 +25,18 @@ tail, so the loop's unity-gain frequency follows the output pole as the load gro
   kreslo_seq (SystemVerilog): clk rst_n en pg ─► bias_en clamp_n ready timeout
 ```
 
+| Block | Ports | Design |
+|---|---|---|
+| ldo_bias | VDD VSS EN IB_EA IB_PG | Beta multiplier (K = 4) in weak inversion on an rppd resistor, with cascodes, a start-up kick and a power-down header. It sources about 2 uA to each output at tt, 1.4 uA at ss_cold and 2.9 uA at ff_hot (start bench, schematic). |
+| ldo_ea | VDD VSS EN IB VREF FB GATE ISNS | Five-transistor NMOS-input amplifier, 4u/4u pair and 32u/2u mirror. The tail is IB/2 plus three copies of the sense current, capped at 12 times IB so that a fully-on pass cannot crush the pair. |
+| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT | 400 um by 0.15 um PMOS pass, a 1 um sense copy (N = 400), a gate clamp, and a 0.8 pF MIM Miller capacitor from GATE to VOUT. |
+| ldo_div | VOUT PGTAP FB VSS | 78 rhigh units in the ratio 11 : 2 : 65, about 115 kOhm. FB is 5/6 of VOUT and PGTAP trips power-good at 0.873 V. Written by spice/ldo_div.py. |
+| ldo_pg | VDD VSS EN IB VREF PGTAP PG | Five-transistor NMOS-input comparator, a PMOS gain stage sized to its mirror, and an inverter. The gain stage is needed because the 5T output falls only to its tail node, near 0.5 V at ff_hot and 1.08 V. |
+| kreslo_seq | clk rst_n en pg bias_en clamp_n ready timeout | Wake-up sequencer (OFF, SETTLE for 64 cycles, RELEASE, WAIT_PG, READY) with two-flop synchronisers, a 4-cycle power-good filter, a 160-cycle timeout and a 128-cycle filter on power-good loss in READY. One sg13g2_lgcp_1 gates every flop's clock. |
+
+The macro is `kreslo_ldo` (VDD VSS VREF EN_BIAS CLAMP_N VOUT PG) in spice/kreslo_ldo.spice, and
+`kreslo_core` brings the feedback net out in two pieces for the loop bench.
+
 ## Results
 
 The table is the spec/table.md of `make test` (`signoff run signoff/kreslo.toml`) on this
