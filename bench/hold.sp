@@ -24,20 +24,8 @@ VEN ens 0 PWL(0 0 {ten} 0 {ten+0.2n} {vdd})
 XRST rst_n rsts vdd 0 tb_ctl
 XEN en ens vdd 0 tb_ctl
 
-* sequencer
-.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/kreslo_seq.vvp"]
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-AIN [clk rst_n en pg] [clk_d rst_d en_d pg_d] to_logic
-ASEQ [clk_d rst_d en_d pg_d] [bias_d clamp_d ready_d timeout_d] seq_cosim
-AOUT [bias_d clamp_d ready_d timeout_d] [bias_a clamp_a ready_a timeout_a] to_analog
-
-* kit buffers between the logic and the macro
-XBIAS bias_en bias_a vdd 0 tb_ctl
-XCLAMP clamp_n clamp_a vdd 0 tb_ctl
-XREADY ready ready_a vdd 0 tb_ctl
-XTIMEOUT timeout timeout_a vdd 0 tb_ctl
-XPG pg pg_macro vdd 0 sg13g2_buf_2
+* sequencer and its buffers
+XSEQ clk rst_n en pg_macro bias_en clamp_n ready timeout vdd 0 tb_seq_rtl
 
 * macro, light load, then 1 us ramps to full load and back
 * The load starts from zero after the operating point, as in the wake-up bench.
@@ -48,7 +36,7 @@ XLOAD vout 0 set tb_load
 .tran 1n {tstop}
 
 .control
-save vout ready pg
+save vout ready pg_macro
 run
 
 * levels before enable and at the step
@@ -59,7 +47,7 @@ print vout_pre
 
 * lowest READY, PG and VOUT from the step to the end
 meas tran ready_low min v(ready) from=$&tstep_s to=$&tstop_s
-meas tran pg_low min v(pg) from=$&tstep_s to=$&tstop_s
+meas tran pg_low min v(pg_macro) from=$&tstep_s to=$&tstop_s
 meas tran vout_min min v(vout) from=$&tstep_s to=$&tstop_s
 let ready_pre = ready_step/vdd_level
 let ready_min = ready_low/vdd_level

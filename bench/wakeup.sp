@@ -23,20 +23,8 @@ VEN ens 0 PWL(0 0 {ten} 0 {ten+0.2n} {vdd})
 XRST rst_n rsts vdd 0 tb_ctl
 XEN en ens vdd 0 tb_ctl
 
-* sequencer
-.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/kreslo_seq.vvp"]
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-AIN [clk rst_n en pg] [clk_d rst_d en_d pg_d] to_logic
-ASEQ [clk_d rst_d en_d pg_d] [bias_d clamp_d ready_d timeout_d] seq_cosim
-AOUT [bias_d clamp_d ready_d timeout_d] [bias_a clamp_a ready_a timeout_a] to_analog
-
-* kit buffers between the logic and the macro
-XBIAS bias_en bias_a vdd 0 tb_ctl
-XCLAMP clamp_n clamp_a vdd 0 tb_ctl
-XREADY ready ready_a vdd 0 tb_ctl
-XTIMEOUT timeout timeout_a vdd 0 tb_ctl
-XPG pg pg_macro vdd 0 sg13g2_buf_2
+* sequencer and its buffers
+XSEQ clk rst_n en pg_macro bias_en clamp_n ready timeout vdd 0 tb_seq_rtl
 
 * macro and load
 * The load is ramped up from zero after the operating point, which does not converge at ss_cold
