@@ -29,11 +29,18 @@ save vout vdd
 run
 meas tran vout_before_en find v(vout) at=0.19u
 meas tran vout_ref avg v(vout) from=4u to=5u
+
+* Search from the start of the supply ramp, because a start-up ring before it would read as
+* dropout. A crossing with the supply still near 1.2 V is no dropout point.
 let threshold = 0.99*vout_ref
-meas tran t_drop when v(vout)=$&threshold fall=1
+meas tran t_drop when v(vout)=$&threshold fall=1 from=5u
 meas tran vdd_drop find v(vdd) at=t_drop
 meas tran vout_drop find v(vout) at=t_drop
-let dropout_mv = (vdd_drop - vout_drop)*1000
-print dropout_mv
+if vdd_drop lt 1.19
+  let dropout_mv = (vdd_drop - vout_drop)*1000
+  print dropout_mv
+else
+  echo "dropout: the output fell 1 % with the supply at $&vdd_drop V, above 1.19 V, so no figure is printed"
+end
 .endc
 .end
