@@ -74,6 +74,14 @@ if ready_rose
   meas tran t_ready when v(ready)=$&half rise=last
 end
 
+* output from READY on, only where READY rose, for the same reason
+if ready_rose
+  meas tran vout_ready_min min v(vout) from=$&t_ready to=$&tstop_s
+  meas tran vout_ready_max max v(vout) from=$&t_ready to=$&tstop_s
+else
+  echo "wakeup: READY did not rise, so no output from READY on is printed"
+end
+
 * wake-up, only with VOUT ending in the band and READY ending high
 let settled = (vout_end gt band_low) and (vout_end lt band_high) and (ready_end gt half)
 if settled
