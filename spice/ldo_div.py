@@ -16,6 +16,7 @@ def netlist():
         ".subckt ldo_div VOUT PGTAP FB VSS",
         "",
         "* 78 units of about 1.47 kOhm, 115 kOhm in all, 7.8 uA at 0.9 V",
+        "* The layout adds a dummy unit at each end of the row, both ends tied to VSS.",
     ]
     count = 0
     for top, bottom, units, prefix in SECTIONS:
@@ -24,7 +25,7 @@ def netlist():
         for upper, lower in zip(nodes, nodes[1:]):
             count += 1
             lines.append(f"XR{count} {upper} {lower} VSS {UNIT}")
-    lines += ["", "* wire loads", "XCF FB VSS cparasitic c=5f", "XCP PGTAP VSS cparasitic c=5f", ".ends"]
+    lines += [".ends"]
     return "\n".join(lines) + "\n"
 
 

@@ -4,6 +4,7 @@
 .subckt ldo_div VOUT PGTAP FB VSS
 
 * 78 units of about 1.47 kOhm, 115 kOhm in all, 7.8 uA at 0.9 V
+* The layout adds a dummy unit at each end of the row, both ends tied to VSS.
 
 * 11 units from VOUT to PGTAP
 XR1 VOUT T1 VSS rhigh w=2u l=2u
@@ -88,8 +89,4 @@ XR75 B61 B62 VSS rhigh w=2u l=2u
 XR76 B62 B63 VSS rhigh w=2u l=2u
 XR77 B63 B64 VSS rhigh w=2u l=2u
 XR78 B64 VSS VSS rhigh w=2u l=2u
-
-* wire loads
-XCF FB VSS cparasitic c=5f
-XCP PGTAP VSS cparasitic c=5f
 .ends

@@ -2,12 +2,14 @@
 
 .subckt ldo_pass VDD VSS GATE CLAMP_N ISNS VOUT
 
-* pass array, 80 fingers of 5 um
-* 400 um carries 2 mA at Vsd 0.15 V with Vsg 0.64 V at ss, -40 C and 0.58 V at ss, 105 C, so GATE may sit at 0.4 V in dropout
-* L = 0.15u holds leakage to about 1.3 uA at ff, 105 C; 0.13u would double it
-XMP VOUT GATE VDD VDD sg13_lv_pmos w=480u l=0.15u ng=96
+* pass array, 96 fingers of 5 um in two halves around the sense finger
+* Sized for 2 mA at the Vsg that the amplifier's gate floor leaves. At ss, -40 C the dropout point
+* is VDD 0.998 V with GATE at 0.360 V, 0.638 V of Vsg and 109 mV of dropout.
+* L = 0.15u for leakage: power-down current is 4.1 uA at ff, 105 C.
+XMPA VOUT GATE VDD VDD sg13_lv_pmos w=240u l=0.15u ng=48
+XMPB VOUT GATE VDD VDD sg13_lv_pmos w=240u l=0.15u ng=48
 
-* sense copy, N = 400
+* sense copy, N = 400, a finger inside the array
 XMS ISNS GATE VDD VDD sg13_lv_pmos w=1.2u l=0.15u
 
 * gate clamp, holds GATE at VDD against the amplifier while CLAMP_N is low
@@ -17,7 +19,4 @@ XMC GATE CLAMP_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 * It puts the light-load unity-gain frequency near 2 MHz, about a quarter of gm(pass)/C_L at 50 uA.
 XCC GATE VOUT cap_cmim w=23.1u l=23.1u
 
-* wire loads
-XCV VOUT VSS cparasitic c=20f
-XCG GATE VSS cparasitic c=10f
 .ends
