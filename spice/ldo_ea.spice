@@ -6,15 +6,31 @@
 XINP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XINN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* input pair, FB on the diode side
-* 16 um2 each for 1 mV of Vth sigma; L = 4u for gain, and it holds Vgs near 0.45 V at full tail so GATE can reach 0.35 V
-XM1 DIODE FB TAIL VSS sg13_lv_nmos w=3u l=4u
-XM2 GATE VREFI TAIL VSS sg13_lv_nmos w=3u l=4u
+* input pair, FB on the diode side, common centroid in four fingers a side
+* L = 4u for gain. The pair sets the gate floor, TAIL + Vdsat(XM2), because a wider pair lowers its
+* Vgs and raises TAIL. At 2 mA, ss, -40 C: TAIL 0.239 V and GATE 0.583 V at VDD 1.2 V, XM2 in
+* saturation (Vds 0.344 V, Vdsat 0.185 V). At the dropout point (VDD 0.998 V) GATE is 0.360 V and
+* XM2 is in triode (Vds 0.142 V, Vdsat 0.200 V), with 0.638 V of Vsg left on the pass.
+XM1A DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM1B DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM1C DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM1D DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM2A GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM2B GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM2C GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
+XM2D GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
 
-* mirror load
-* 32u/2u carries the capped tail, 28 uA, at Vsg 0.7 V at ss, -40 C, so the pair never crushes into triode
-XM3 DIODE DIODE VDD VDD sg13_lv_pmos w=32u l=2u
-XM4 GATE DIODE VDD VDD sg13_lv_pmos w=32u l=2u
+* mirror load, common centroid like the pair
+* Long L for a low systematic offset. The tail measures 13.7 uA at 2 mA at ss, -40 C, under the
+* adaptive cap of 12 x IB (about 17 uA there).
+XM3A DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM3B DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM3C DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM3D DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM4A GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM4B GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM4C GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+XM4D GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 
 * fixed tail, half of IB
 * A small fixed tail keeps the light-load bandwidth low, so the adaptive part sets the full-load bandwidth.
@@ -30,24 +46,36 @@ XMA3 TAIL ISNS CAP VSS sg13_lv_nmos w=1u l=4u
 
 * adaptive cap, 12 x IB
 * Without it a fully-on pass at start-up feeds the tail more than the mirror can carry, and GATE latches low.
-XMCAP CAP IB VSS VSS sg13_lv_nmos w=24u l=4u
+XMCAP CAP IB VSS VSS sg13_lv_nmos w=24u l=4u ng=3
 
 * soft start
+* XM2 sees VREFI, which ramps from the IB diode voltage to VREF on IB/4 from clamp release and snaps
+* to VREF once power-good rises. The ramp and the gate's slew both scale with IB, so the loop follows
+* the ramp at every corner and VOUT does not overshoot after release.
 XSSP SSR CLAMP_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSSN SSR CLAMP_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPGP PGB PG VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPGN PGB PG VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRAMP VREFI SSR VREF VREF sg13_lv_pmos w=0.3u l=6u
-XSNAP VREFI PGB VREF VREF sg13_lv_pmos w=2u l=0.13u
+
+* snap enable, PG and CLAMP_N
+* A NAND, so that the snap and the precharge are never on together and cannot pull VREF down.
+XSAP SNB PG VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSBP SNB CLAMP_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSAN SNB PG SNM VSS sg13_lv_nmos w=0.3u l=0.13u
+XSBN SNM CLAMP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* ramp current, IB/4 from VREF while released and PG low
+* The PMOS mirror sits on VREF, so the ramp cannot pass VREF.
+XRN RD IB RS1 VSS sg13_lv_nmos w=0.5u l=4u
+XRS1 RS1 CLAMP_N RS2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XRS2 RS2 SNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRD RD RD VREF VREF sg13_lv_pmos w=0.5u l=4u
+XRAMP VREFI RD VREF VREF sg13_lv_pmos w=0.5u l=4u
+
+* snap, precharge and ramp capacitor
+XSNAP VREFI SNB VREF VREF sg13_lv_pmos w=2u l=0.13u
 XPRE VREFI SSR IB VSS sg13_lv_nmos w=0.5u l=0.13u
 XCSS VREFI VSS cap_cmim w=30u l=30u
 
 * power-down, both tail mirrors off
 XOFFB IB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XOFFS ISNS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-XCG GATE VSS cparasitic c=10f
-XCF FB VSS cparasitic c=5f
-XCI IB VSS cparasitic c=5f
 .ends
