@@ -3,21 +3,42 @@
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := reg dropout loop step iq start psrr noise wakeup hold pd
+PYTHON_EXE ?= python3
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+DRAWN    := ldo_ea ldo_pass ldo_div
+GDS      := $(DRAWN:%=build/gds/%.gds)
 
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
 
-.PHONY: all build generated sim test crossings clean
+.PHONY: all build generated layout rules rules-test png sim test crossings clean
 
 all: sim
 
-build: seq generated
+build: seq generated layout
 
 # Check that the committed generated netlists match their generators
 generated:
 	python3 spice/ldo_div.py
 	git diff --exit-code -- spice/ldo_div.spice
+
+# Draw the drawn blocks with the kit's PCells
+layout: $(GDS)
+
+$(GDS) &: layout/kreslo_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/kreslo_layout.py
+
+# Measure LU.b and the wide-line spacing rules on every drawn block
+rules: layout
+	$(PYTHON_EXE) layout/check_rules.py $(GDS)
+
+rules-test:
+	$(PYTHON_EXE) -m unittest -v tests.test_rules
+
+# Render the layout pictures for the datasheet
+png: layout
+	$(PYTHON_EXE) layout/render.py $(KLAYOUT_TECH)/sg13g2.lyp $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
 
 # Simulate the macro at the typical corner and print the table
 sim: build
@@ -25,7 +46,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build
+test: build rules-test rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -40,5 +61,5 @@ clean:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs,tt_hot_high
 
 crossings: build
-	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start wakeup --corner $(CROSSINGS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md

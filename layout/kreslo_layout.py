@@ -63,6 +63,466 @@ class Block:
         return path
 
 
+# ---- ldo_ea ---------------------------------------------------------------------------------
+
+# Input pair and mirror load in common centroid, one letter a finger: A on the diode side (XM1, XM3),
+# B on the output side (XM2, XM4). Both rows get a dummy at each end.
+EA_ROWS = ["ABBA", "BAAB"]
+
+# Tail row, left to right: B fixed mirror diode, T fixed tail, S sense diode, A adaptive tail, D dummy
+EA_TAILS = "DBTBASAAD"
+
+# Pair finger nets
+PAIR_DRAIN = {"A": "DIODE", "B": "GATE"}
+PAIR_GATE = {"A": "FB", "B": "VREFI"}
+
+# Tail finger nets: drain, gate, source
+TAIL_NETS = {"B": ("IB", "IB", "VSS"), "T": ("TAIL", "IB", "VSS"), "S": ("ISNS", "ISNS", "VSS"),
+             "A": ("TAIL", "ISNS", "CAP")}
+
+# Half widths: via pad, pad inside a via stack, wire, track
+PAD = 0.145
+STACK = 0.2
+WIRE = 0.1
+TRACK = 0.15
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+# Block outline, shared rails, and the Metal4 risers that carry the bias currents to the switches
+EA_WIDTH = 32.88
+EA_RAIL = 0.8
+EA_TOP_RAIL = (41.5, 42.5)
+EA_WELL_MARGIN = 0.24
+EA_HEIGHT = EA_TOP_RAIL[1] + EA_WELL_MARGIN
+EA_BIAS_RISERS = {"IB": 31.0, "ISNS": 29.8}
+
+# Snap enable EA_NAND and ramp switches, one column a gate net: input, x, gate contact on the right.
+# The ramp switches' gate ends face each other, so their diffusions sit 0.55 apart for the poly space.
+EA_NAND = [("CLAMP_N", 28.85, False), ("PG", 30.2, True)]
+EA_RAMP_SWITCHES = [("CLAMP_N", 28.42, False), ("SNB", 29.47, True)]
+
+
+class Mos:
+    """A kit MOS PCell placed by the lower left corner of its diffusion, with a contact on every gate."""
+
+    def __init__(self, block, kind, w, l, x, y, rotation=0, mirror=False, ng=1):
+        params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
+        cell = block.layout.create_cell(kind, "SG13_dev", {k: v if k == "ng" else str(v) for k, v in params.items()})
+
+        def boxes(layer):
+            return sorted({(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top): s.dbox
+                           for s in cell.shapes(block.layer(layer)).each()}.values(), key=lambda b: b.left)
+
+        activ = pya.DBox()
+        for part in boxes("Activ"):
+            activ += part
+        turn = pya.DCplxTrans(1.0, rotation, mirror, 0, 0)
+        corner = turn * activ
+        dx, dy = x - corner.left, y - corner.bottom
+        self.trans = pya.DCplxTrans(dx, dy) * turn
+        block.device(kind, params, dx, dy, rotation, mirror)
+        self.block = block
+        self.box = self.trans * activ
+        self.strips = [self.trans * strip for strip in boxes("Metal1")]
+
+        # contact each gate beyond the diffusion edge
+        edge = activ.top
+        self.gates = []
+        for gate in boxes("GatPoly"):
+            middle = gate.center().x
+            self.draw("GatPoly", gate.left, edge, gate.right, edge + 0.2)
+            self.draw("GatPoly", middle - 0.15, edge + 0.18, middle + 0.15, edge + 0.53)
+            self.draw("Cont", middle - 0.08, edge + 0.30, middle + 0.08, edge + 0.46)
+            self.draw("Metal1", middle - PAD, edge + 0.38 - PAD, middle + PAD, edge + 0.38 + PAD + 0.04)
+            self.gates.append(self.trans * pya.DPoint(middle, edge + 0.38))
+
+    def draw(self, layer, x1, y1, x2, y2):
+        box = self.trans * pya.DBox(x1, y1, x2, y2)
+        self.block.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def strip(self, index):
+        return self.strips[index].center()
+
+    def cover(self, *extra):
+        """Short a dummy: one Metal1 plate over its strips and gate contacts, grown to the given boxes."""
+        plate = pya.DBox()
+        for strip in self.strips:
+            plate += strip
+        for gate in self.gates:
+            plate += pya.DBox(gate.x - PAD, gate.y - PAD, gate.x + PAD, gate.y + PAD)
+        for box in extra:
+            plate += box
+        self.block.box("Metal1", plate.left, plate.bottom, plate.right, plate.top)
+
+
+def line(block, layer, x1, y1, x2, y2, half=WIRE):
+    """A straight wire between two points."""
+    if y1 == y2:
+        block.box(layer, min(x1, x2), y1 - half, max(x1, x2), y1 + half)
+    else:
+        block.box(layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+
+
+def route(block, layer, points, half=WIRE):
+    """A wire through a list of points, each leg grown by its half width at both ends."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        block.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(block, x, y, lower="Metal1", upper="Metal2"):
+    """A via stack between two metals, with landing pads on each."""
+    metals = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    for metal in metals:
+        half = PAD if metal in ("Metal1", upper) else STACK
+        block.box(metal, x - half, y - half, x + half, y + half)
+    for metal in metals[:-1]:
+        block.box(CUTS[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def tap(block, point, y, upper="Metal2"):
+    """A Metal1 stub from a terminal to a track at y, and the via onto it."""
+    line(block, "Metal1", point.x, point.y, point.x, y)
+    via(block, point.x, y, "Metal1", upper)
+
+
+def ties(block, kind, x1, y1, x2, y2):
+    """A strip of substrate or well ties, covered by Metal1."""
+    block.device(kind, {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, x1, y1)
+    block.box("Metal1", x1, y1, x2, y2)
+
+
+def ring(block, kind, x1, y1, x2, y2, width):
+    ties(block, kind, x1, y1, x2, y1 + width)
+    ties(block, kind, x1, y2 - width, x2, y2)
+    ties(block, kind, x1, y1 + width, x1 + width, y2 - width)
+    ties(block, kind, x2 - width, y1 + width, x2, y2 - width)
+
+
+def draw_pair(block, bottom):
+    """Input pair in two mirrored rows around a shared drain channel, ringed by substrate ties."""
+    pitch, first, width = 5.2, 1.1, 0.75
+    ring(block, "ptap1", 0.0, bottom, EA_WIDTH, bottom + 8.8, 0.5)
+    rows = [bottom + 6.05, bottom + 2.0]
+    gates = [{"FB": bottom + 7.18, "VREFI": bottom + 7.78}, {"FB": bottom + 1.62, "VREFI": bottom + 1.02}]
+    drains = [{"DIODE": bottom + 5.6, "GATE": bottom + 5.0}, {"DIODE": bottom + 3.2, "GATE": bottom + 3.8}]
+    tail = bottom + 4.4
+    columns = [first + pitch * column for column in range(6)]
+
+    # place the fingers, each dummy shorted to the ring
+    for row, pattern in enumerate(EA_ROWS):
+        for column, unit in enumerate("D" + pattern + "D"):
+            finger = Mos(block, "nmos", width, 4, columns[column], rows[row], mirror=row == 1)
+            if unit == "D":
+                edge = bottom + 8.8 if row == 0 else bottom
+                finger.cover(pya.DBox(finger.box.left + 0.07, edge, finger.box.right - 0.07, edge))
+                continue
+            tap(block, finger.strip(0), drains[row][PAIR_DRAIN[unit]])
+            tap(block, finger.strip(1), tail)
+            tap(block, finger.gates[0], gates[row][PAIR_GATE[unit]])
+
+    # run the tracks across the rows
+    for row in range(2):
+        for y in gates[row].values():
+            line(block, "Metal2", columns[0], y, columns[-1] + 4.68, y, TRACK)
+        for y in drains[row].values():
+            line(block, "Metal2", columns[1], y, columns[-2] + 4.68, y, TRACK)
+    line(block, "Metal2", columns[1], tail, columns[-2] + 4.68, tail, TRACK)
+
+    # join the rows, and rise to the mirror and the tail row
+    centres = [x + 2.34 for x in columns]
+    middle = (centres[0] + centres[-1]) / 2
+    risers = {"FB": centres[0], "VREFI": centres[-1], "DIODE": centres[2], "GATE": centres[3], "TAIL": middle}
+    for net in ("FB", "VREFI"):
+        line(block, "Metal3", risers[net], gates[0][net], risers[net], gates[1][net])
+        for row in range(2):
+            via(block, risers[net], gates[row][net], "Metal2", "Metal3")
+    for net in ("DIODE", "GATE"):
+        for row in range(2):
+            via(block, risers[net], drains[row][net], "Metal2", "Metal3")
+    via(block, risers["TAIL"], tail, "Metal2", "Metal3")
+
+    # bring the inputs and output out on the left edge
+    block.pin("Metal2", "FB", 0.0, gates[0]["FB"] - TRACK, columns[0], gates[0]["FB"] + TRACK)
+    block.pin("Metal2", "GATE", 0.0, drains[0]["GATE"] - TRACK, columns[1], drains[0]["GATE"] + TRACK)
+    return risers, {"VREFI": gates[0]["VREFI"], "DIODE": drains[1]["DIODE"], "GATE": drains[1]["GATE"], "TAIL": tail}
+
+
+def draw_load(block, bottom, risers, starts):
+    """Mirror load in an N-well: gates and diode drains meet on one bar between the rows."""
+    pitch, left, length = 3.3, EA_WELL_MARGIN + 1.8, 8.0
+    columns = [left + pitch * column for column in range(6)]
+    right = columns[-1] + 2.68 + 1.8
+    ring(block, "ntap1", EA_WELL_MARGIN, bottom, right, EA_TOP_RAIL[1], 1.0)
+    rows = [bottom + 11.1, bottom + 1.8]
+    tracks = [rows[0] + 4.0, rows[1] + 4.0]
+    bar = (rows[1] + length + 0.38 - PAD, rows[0] - 0.38 + PAD)
+
+    # place the fingers, sources out to the ring, each dummy shorted to it
+    for row, pattern in enumerate(EA_ROWS):
+        outer = EA_TOP_RAIL[0] + 0.5 if row == 0 else bottom + 0.5
+        for column, unit in enumerate("D" + pattern + "D"):
+            finger = Mos(block, "pmos", length, 2, columns[column], rows[row], mirror=row == 0)
+            if unit == "D":
+                finger.cover(pya.DBox(finger.box.left + 0.07, EA_TOP_RAIL[1], finger.box.right - 0.07, bottom))
+                continue
+            line(block, "Metal1", finger.strip(1).x, finger.strip(1).y, finger.strip(1).x, outer)
+            if unit == "A":
+                line(block, "Metal1", finger.strip(0).x, finger.strip(0).y, finger.strip(0).x, sum(bar) / 2)
+            else:
+                via(block, finger.strip(0).x, tracks[row])
+
+    # merge the implant over each row, as the fingers sit closer than its spacing
+    for row in rows:
+        block.box("pSD", columns[0] - 0.18, row - 0.3, columns[-1] + 2.86, row + length + 0.3)
+
+    # join the diode bar and the output tracks to the pair
+    block.box("Metal1", columns[1] + 0.05, bar[0], columns[4] + 1.34 + PAD, bar[1])
+    for y in tracks:
+        line(block, "Metal2", columns[1], y, risers["GATE"] + STACK, y, TRACK)
+        via(block, risers["GATE"], y, "Metal2", "Metal3")
+    line(block, "Metal3", risers["GATE"], starts["GATE"], risers["GATE"], tracks[0])
+    via(block, risers["DIODE"], sum(bar) / 2, "Metal1", "Metal3")
+    line(block, "Metal3", risers["DIODE"], starts["DIODE"], risers["DIODE"], sum(bar) / 2)
+
+    # share the well with the logic, and run the supply rail across the block
+    block.box("NWell", 0.0, bottom - EA_WELL_MARGIN, right + EA_WELL_MARGIN, EA_HEIGHT)
+    ties(block, "ntap1", right, EA_TOP_RAIL[0], EA_WIDTH - EA_WELL_MARGIN, EA_TOP_RAIL[1])
+    block.box("NWell", right, EA_TOP_RAIL[0] - 2.01, EA_WIDTH, EA_HEIGHT)
+    block.pin("Metal1", "VDD", EA_WELL_MARGIN, EA_TOP_RAIL[0] + 0.2, EA_WIDTH - EA_WELL_MARGIN, EA_TOP_RAIL[1] - 0.2)
+
+
+def draw_tails(block, riser):
+    """Tail mirrors turned on their side in one row, with the adaptive cap device beside them."""
+    bottom, pitch, first = 2.0, 2.0, 1.4
+    tracks = {"TAIL": 7.23, "ISNS": 7.83, "IB": 8.43, "CAP": 1.45, "VSS": EA_RAIL / 2}
+    ends = {net: [] for net in tracks}
+
+    # place the fingers, each dummy shorted to the rail
+    for column, unit in enumerate(EA_TAILS):
+        finger = Mos(block, "nmos", 1, 4, first + pitch * column, bottom, rotation=90)
+        if unit == "D":
+            finger.cover(pya.DBox(finger.box.left, EA_RAIL, finger.box.right, EA_RAIL))
+            continue
+        drain, gate, source = TAIL_NETS[unit]
+        tap(block, finger.strip(1), tracks[drain])
+        tap(block, finger.gates[0], tracks[gate])
+        ends[drain].append(finger.strip(1).x)
+        ends[gate].append(finger.gates[0].x)
+        if source == "VSS":
+            line(block, "Metal1", finger.strip(0).x, finger.strip(0).y, finger.strip(0).x, tracks["VSS"])
+        else:
+            tap(block, finger.strip(0), tracks[source])
+            ends[source].append(finger.strip(0).x)
+
+    # place the cap device, sources down to the rail and drains onto the CAP track
+    cap = Mos(block, "nmos", 24, 4, 19.2, bottom, ng=3)
+    for index, strip in enumerate(cap.strips):
+        if index % 2:
+            tap(block, strip.center(), tracks["CAP"])
+            ends["CAP"].append(strip.center().x)
+        else:
+            line(block, "Metal1", strip.center().x, strip.center().y, strip.center().x, tracks["VSS"])
+    block.box("Metal1", cap.gates[0].x - PAD, cap.gates[0].y - PAD, cap.gates[-1].x + PAD, cap.gates[0].y + PAD)
+    tap(block, cap.gates[0], tracks["IB"])
+    ends["IB"].append(cap.gates[0].x)
+
+    # run the tracks, and carry the bias inputs to the left edge and the switches
+    ends["TAIL"].append(riser)
+    via(block, riser, tracks["TAIL"], "Metal2", "Metal3")
+    for net, x in EA_BIAS_RISERS.items():
+        ends[net] += [0.0, x]
+        via(block, x, tracks[net], "Metal2", "Metal4")
+        block.pin("Metal2", net, 0.0, tracks[net] - TRACK, 0.6, tracks[net] + TRACK)
+    for net in ("TAIL", "ISNS", "IB", "CAP"):
+        line(block, "Metal2", min(ends[net]) - PAD, tracks[net], max(ends[net]) + PAD, tracks[net], TRACK)
+    return tracks
+
+
+def draw_logic(block):
+    """Enable and soft-start logic under the supply rail, with the power-down and ramp switches below it."""
+    inverters = [("EN", "ENB", 0.5, 0.5, 25.0), ("CLAMP_N", "SSR", 0.3, 0.15, 27.6)]
+    ground = (36.6, 37.1)
+    ties(block, "ptap1", 23.8, ground[0], EA_WIDTH, ground[1])
+    outputs, gates = {}, {}
+
+    # place each inverter with its input from the top edge and its output on Metal3
+    for port, net, upper_width, lower_width, x in inverters:
+        upper = Mos(block, "pmos", upper_width, 0.13, x, 39.8, rotation=90)
+        lower = Mos(block, "nmos", lower_width, 0.13, x, 38.0, rotation=90)
+        gate, drain = upper.gates[0], upper.strip(0)
+        line(block, "Metal1", gate.x, lower.gates[0].y, gate.x, gate.y)
+        line(block, "Metal1", drain.x, lower.strip(1).y, drain.x, drain.y)
+        line(block, "Metal1", upper.strip(1).x, upper.strip(1).y, upper.strip(1).x, sum(EA_TOP_RAIL) / 2)
+        line(block, "Metal1", lower.strip(0).x, lower.strip(0).y, lower.strip(0).x, sum(ground) / 2)
+        via(block, gate.x, gate.y)
+        line(block, "Metal2", gate.x, gate.y, gate.x, EA_HEIGHT - 0.6)
+        block.pin("Metal2", port, gate.x - WIRE, EA_HEIGHT - 0.6, gate.x + WIRE, EA_HEIGHT)
+        via(block, drain.x, 39.3, "Metal1", "Metal3")
+        outputs[net] = drain.x
+        gates[port] = gate
+
+    # place the snap enable EA_NAND, pull-ups in parallel from the rail and pull-downs in series
+    pulls = {}
+    for port, x, outside in EA_NAND:
+        upper = Mos(block, "pmos", 0.3, 0.13, x, 39.8, rotation=90, mirror=outside)
+        lower = Mos(block, "nmos", 0.3, 0.13, x, 38.0, rotation=90, mirror=outside)
+        gate = upper.gates[0]
+        line(block, "Metal1", gate.x, lower.gates[0].y, gate.x, gate.y)
+        line(block, "Metal1", upper.strip(1).x, upper.strip(1).y, upper.strip(1).x, sum(EA_TOP_RAIL) / 2)
+        via(block, gate.x, gate.y)
+        pulls[port] = (upper, lower)
+    inner_up, inner_down = pulls["CLAMP_N"]
+    outer_up, outer_down = pulls["PG"]
+    line(block, "Metal1", inner_down.strip(0).x, inner_down.strip(0).y, inner_down.strip(0).x, sum(ground) / 2)
+
+    # join the drains onto SNB, and SNM between the pull-downs around the outer gate line
+    snb = outer_up.strip(0).x
+    route(block, "Metal1", [(inner_up.strip(0).x, inner_up.strip(0).y), (snb, outer_up.strip(0).y),
+                            (snb, outer_down.strip(1).y)])
+    bend = (inner_down.box.right + outer_down.box.left) / 2
+    route(block, "Metal1", [(inner_down.strip(1).x, inner_down.strip(1).y), (bend, inner_down.strip(1).y),
+                            (bend, outer_down.strip(0).y), (snb, outer_down.strip(0).y)])
+    via(block, snb, 39.3, "Metal1", "Metal3")
+    outputs["SNB"] = snb
+
+    # bring PG in from the top edge, and CLAMP_N across from its inverter
+    gate = outer_up.gates[0]
+    line(block, "Metal2", gate.x, gate.y, gate.x, EA_HEIGHT - 0.6)
+    block.pin("Metal2", "PG", gate.x - WIRE, EA_HEIGHT - 0.6, gate.x + WIRE, EA_HEIGHT)
+    clamp = inner_up.gates[0]
+    line(block, "Metal2", gates["CLAMP_N"].x, clamp.y, clamp.x, clamp.y)
+
+    # place the power-down switches, sources up to the ground strip
+    switches, enables = {}, []
+    for drain, x, y in (("IB", 25.0, 34.3), ("ISNS", 27.0, 33.7)):
+        switch = Mos(block, "nmos", 0.5, 0.13, x, 35.0, rotation=90)
+        line(block, "Metal1", switch.strip(1).x, switch.strip(1).y, switch.strip(1).x, sum(ground) / 2)
+        tap(block, switch.strip(0), y)
+        switches[drain] = (switch.strip(0).x, y)
+        via(block, switch.gates[0].x, switch.gates[0].y)
+        enables.append(switch.gates[0])
+    enable, level = outputs["ENB"], enables[0].y
+    line(block, "Metal3", enable, 39.3, enable, level)
+    via(block, enable, level, "Metal2", "Metal3")
+    line(block, "Metal2", enables[0].x, level, enables[-1].x, level, TRACK)
+
+    # place the ramp switches beside them, from RS1 through RS2 to the ground strip
+    series = {net: Mos(block, "nmos", 0.5, 0.13, x, 35.0, rotation=90, mirror=outside)
+              for net, x, outside in EA_RAMP_SWITCHES}
+    upper, lower = series["CLAMP_N"], series["SNB"]
+    line(block, "Metal1", upper.strip(0).x, upper.strip(0).y, lower.strip(0).x, lower.strip(0).y)
+    line(block, "Metal1", lower.strip(1).x, lower.strip(1).y, lower.strip(1).x, sum(ground) / 2)
+
+    # drive the ramp switches from CLAMP_N above, stepping over the ground strip, and SNB on its way down
+    gate = upper.gates[0]
+    via(block, gate.x, gate.y)
+    step = sum(ground) / 2
+    route(block, "Metal2", [(gate.x, gate.y), (gate.x, step), (clamp.x, step), (clamp.x, clamp.y)])
+    gate = lower.gates[0]
+    via(block, snb, gate.y, "Metal1", "Metal3")
+    line(block, "Metal1", snb, gate.y, gate.x, gate.y)
+    return outputs, switches, upper.strip(1)
+
+
+def draw_reference(block, outputs, switches, rs1, tails, pair_vrefi):
+    """Soft-start devices in their own VREF well, and the ramp capacitor over the amplifier."""
+    block.box("NWell", 25.1, 23.6, 31.5, 33.24)
+    ties(block, "ntap1", 25.6, 32.0, 31.0, 33.0)
+    vrefi, bias = 22.5, 21.0
+
+    # place the ramp mirror on one shared gate contact and the snap with its gate under SNB, sources up to the ties
+    diode = Mos(block, "pmos", 0.5, 4, 25.5, 24.0, rotation=90, mirror=True)
+    ramp = Mos(block, "pmos", 0.5, 4, 26.76, 24.0, rotation=90)
+    snap = Mos(block, "pmos", 2, 0.13, round(outputs["SNB"] - 2.38, 3), 30.3, rotation=90, mirror=True)
+    for device in (diode, ramp, snap):
+        line(block, "Metal1", device.strip(1).x, device.strip(1).y, device.strip(1).x, 32.5)
+    for device in (ramp, snap):
+        tap(block, device.strip(0), vrefi)
+
+    # merge the implant over the mirror, as its halves sit closer than its spacing
+    block.box("pSD", diode.box.left - 0.3, diode.box.bottom - 0.18, ramp.box.right + 0.3, ramp.box.top + 0.18)
+
+    # place the ramp sink outside the well, level with the mirror, so RD is one short Metal1 bend
+    sink = Mos(block, "nmos", 0.5, 4, 23.9, 24.0, rotation=90, mirror=True)
+    gate, level = diode.gates[0], diode.strip(0).y
+    route(block, "Metal1", [(sink.strip(0).x, level), (gate.x, level), (gate.x, gate.y)])
+
+    # place the precharge below the well
+    precharge = Mos(block, "nmos", 0.5, 0.13, 27.9, 21.4, rotation=90)
+    tap(block, precharge.strip(1), vrefi)
+    tap(block, precharge.strip(0), bias)
+
+    # drive the precharge from its inverter, and the snap from the EA_NAND
+    ssr, snb = outputs["SSR"], outputs["SNB"]
+    point = precharge.gates[0]
+    line(block, "Metal3", ssr, 39.3, ssr, point.y)
+    via(block, point.x, point.y)
+    via(block, ssr, point.y, "Metal2", "Metal3")
+    line(block, "Metal2", point.x, point.y, ssr, point.y, TRACK)
+    point = snap.gates[0]
+    line(block, "Metal3", snb, 39.3, snb, point.y)
+    via(block, point.x, point.y, "Metal1", "Metal3")
+
+    # carry the bias and sense currents up the right side
+    for net, x in EA_BIAS_RISERS.items():
+        start, y = switches[net]
+        line(block, "Metal2", start, y, x, y, TRACK)
+        via(block, x, y, "Metal2", "Metal4")
+        line(block, "Metal4", x, tails[net], x, y, TRACK)
+    line(block, "Metal2", precharge.strip(0).x, bias, EA_BIAS_RISERS["IB"], bias, TRACK)
+    via(block, EA_BIAS_RISERS["IB"], bias, "Metal2", "Metal4")
+
+    # feed the sink's gate from the IB switch, and join its source to the ramp switches over Metal4
+    point, (start, y) = sink.gates[0], switches["IB"]
+    via(block, point.x, point.y)
+    route(block, "Metal2", [(point.x, point.y), (point.x, y), (start, y)])
+    top = sink.strip(1)
+    via(block, rs1.x, rs1.y, "Metal1", "Metal4")
+    route(block, "Metal4", [(rs1.x, rs1.y), (top.x, rs1.y), (top.x, top.y)])
+    via(block, top.x, top.y, "Metal1", "Metal4")
+
+    # join VREFI from the pair, the soft-start drains and the top plate
+    # The top plate comes down through a Metal5 island beside the bottom plate, which stays on VSS and
+    # shields the amplifier's wiring under it.
+    riser = 31.9
+    line(block, "Metal2", ramp.strip(0).x, vrefi, riser, vrefi, TRACK)
+    line(block, "Metal2", 31.7, pair_vrefi, riser, pair_vrefi, TRACK)
+    via(block, riser, pair_vrefi, "Metal2", "Metal3")
+    line(block, "Metal3", riser, pair_vrefi, riser, vrefi)
+    via(block, riser, vrefi, "Metal2", "Metal5")
+    block.box("Metal5", riser - 0.45, vrefi - 0.4, riser + 0.45, vrefi + 0.4)
+    block.box("TopVia1", riser - 0.21, vrefi - 0.21, riser + 0.21, vrefi + 0.21)
+    block.box("TopMetal1", 29.5, vrefi - 0.82, riser + 0.64, vrefi + 0.82)
+    block.device("cmim", {"w": "30u", "l": "30u"}, 0.6, 11.6)
+
+    # tie the bottom plate to the pair's ring
+    for x in (2.0, 10.0):
+        via(block, x, 19.75, "Metal1", "Metal5")
+
+    # bring the reference in on the right edge
+    via(block, 30.8, 32.5)
+    block.pin("Metal2", "VREF", 30.8, 32.5 - TRACK, EA_WIDTH, 32.5 + TRACK)
+
+
+def draw_ldo_ea():
+    block = Block("ldo_ea")
+
+    # run the substrate rail along the bottom and up the left edge to the pair's ring
+    ties(block, "ptap1", 0.0, 0.0, EA_WIDTH, EA_RAIL)
+    ties(block, "ptap1", 0.0, EA_RAIL, 0.5, 11.2)
+    block.pin("Metal1", "VSS", 0.0, 0.2, EA_WIDTH, EA_RAIL - 0.2)
+
+    risers, starts = draw_pair(block, 11.2)
+    tails = draw_tails(block, risers["TAIL"])
+    line(block, "Metal3", risers["TAIL"], tails["TAIL"], risers["TAIL"], starts["TAIL"])
+    draw_load(block, 21.6, risers, starts)
+    outputs, switches, rs1 = draw_logic(block)
+    draw_reference(block, outputs, switches, rs1, tails, starts["VREFI"])
+
+    # run the ground spine up the right edge to the logic
+    ties(block, "ptap1", EA_WIDTH - 0.5, 20.0, EA_WIDTH, 36.6)
+    return block
+
+
 # ---- ldo_div --------------------------------------------------------------------------------
 
 # Row order, one letter a unit: T from VOUT to PGTAP, U from PGTAP to FB, B from FB to VSS.
@@ -323,7 +783,7 @@ def main(argv):
         draw().write(folder)
 
 
-DRAWERS = [draw_ldo_pass, draw_ldo_div]
+DRAWERS = [draw_ldo_ea, draw_ldo_pass, draw_ldo_div]
 
 if __name__ == "__main__":
     main(sys.argv)
