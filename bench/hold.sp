@@ -4,7 +4,7 @@
 .include sg13g2_stdcell.spice
 .include tb.inc
 .param vdd=1.2 iload=2m ilight=50u
-.param trst=100n ten=305n tstep=4.305u tstop=14.305u
+.param trst=100n ten=305n tstep=6.305u tstop=16.305u
 .csparam vdd_level={vdd}
 .csparam ten_s={ten}
 .csparam tstep_s={tstep}
@@ -28,6 +28,7 @@ XEN en ens vdd 0 tb_ctl
 XSEQ clk rst_n en pg_macro bias_en clamp_n ready timeout vdd 0 tb_seq_rtl
 
 * macro, light load, then 1 us ramps to full load and back
+* The step starts 6 us after enable, past the 5 us wake-up limit, so READY is high before it.
 * The load starts from zero after the operating point, as in the wake-up bench.
 XDUT vdd 0 vref bias_en clamp_n vout pg_macro kreslo_ldo
 VSET set 0 PWL(0 0 {trst} {ilight} {tstep} {ilight} {tstep+1u} {iload} {tstep+6u} {iload} {tstep+7u} {ilight})
