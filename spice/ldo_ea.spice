@@ -8,9 +8,9 @@ XINN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair, FB on the diode side, common centroid in four fingers a side
 * L = 4u for gain. The pair sets the gate floor, TAIL + Vdsat(XM2), because a wider pair lowers its
-* Vgs and raises TAIL. At 2 mA, ss, -40 C: TAIL 0.239 V and GATE 0.583 V at VDD 1.2 V, XM2 in
-* saturation (Vds 0.344 V, Vdsat 0.185 V). At the dropout point (VDD 0.998 V) GATE is 0.360 V and
-* XM2 is in triode (Vds 0.142 V, Vdsat 0.200 V), with 0.638 V of Vsg left on the pass.
+* Vgs and raises TAIL. At 2 mA, ss, -40 C: TAIL 0.228 V and GATE 0.583 V at VDD 1.2 V, XM2 in
+* saturation (Vds 0.356 V, Vdsat 0.183 V). At the dropout point (VDD 0.984 V) GATE is 0.343 V and
+* XM2 is in triode (Vds 0.137 V, Vdsat 0.198 V), with 0.640 V of Vsg left on the pass.
 XM1A DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
 XM1B DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
 XM1C DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
@@ -21,8 +21,8 @@ XM2C GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
 XM2D GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
 
 * mirror load, common centroid like the pair
-* Long L for a low systematic offset. The tail measures 13.7 uA at 2 mA at ss, -40 C, under the
-* adaptive cap of 12 x IB (about 17 uA there).
+* Long L for a low systematic offset, 8 um fingers because the model is off for much wider ones.
+* The tail measures 12.7 uA at 2 mA at ss, -40 C, under the adaptive cap of 12 x IB (about 17 uA).
 XM3A DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM3B DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM3C DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u

@@ -4,7 +4,7 @@
 
 * pass array, 96 fingers of 5 um in two halves around the sense finger
 * Sized for 2 mA at the Vsg that the amplifier's gate floor leaves. At ss, -40 C the dropout point
-* is VDD 0.998 V with GATE at 0.360 V, 0.638 V of Vsg and 109 mV of dropout.
+* is VDD 0.984 V with GATE at 0.343 V, 0.640 V of Vsg and 101 mV of dropout.
 * L = 0.15u for leakage: power-down current is 4.1 uA at ff, 105 C.
 XMPA VOUT GATE VDD VDD sg13_lv_pmos w=240u l=0.15u ng=48
 XMPB VOUT GATE VDD VDD sg13_lv_pmos w=240u l=0.15u ng=48

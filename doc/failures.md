@@ -75,6 +75,60 @@ enable now also holds while the en synchroniser is not empty, which drains it in
 At the ff_hot_low crossing (doc/crossings.md) the full-load unity-gain frequency is 2.97 times the
 light-load one. Three attempts were made. Four adaptive copies (k = 4) gave 2.99 and cost 4 degrees
 of phase margin. A wider pair (8u/4u) gave 3.25 but raised the gate floor, so dropout at ss_cold
-went to 308 mV. A fixed tail of 2/5 of IB gave 2.97, because the ratio there is set by the
+went to 160 mV (the 308 mV first recorded here was a start-up ring read by the dropout measure,
+see below). A fixed tail of 2/5 of IB gave 2.97, because the ratio there is set by the
 full-load bandwidth. The design keeps k = 3, the 4u/4u pair and a fixed tail of IB/2, and the case
-stays open.
+stays open. The later repair of dropout (pass 480 um, pair 3u/4u) lowered the ratio to 2.88 at
+ff_hot_low and 2.99 at ss_hot (`make crossings`, drawn blocks extracted), while the sign-off
+corners keep 3.09 or more.
+
+## Dropout measure read a start-up ring
+bench/dropout.sp searched for the 1 % fall of VOUT from t = 0, before the supply ramp starts at
+5 us. With the pair at 8u/4u it printed 308.6 mV, found at 2.73 us with VDD still at 1.198 V,
+where the searched-from-the-ramp figure is 160.1 mV. With 10 ohm of wiring in series with the pass
+it printed 308.9 mV against a true 146.2 mV. The search now starts at the ramp, and no figure is
+printed when the crossing lies above 1.19 V of supply.
+
+## Amplifier set the dropout, not the pass
+At ss_cold and 2 mA the output side of the input pair (XM2) left saturation before the pass ran
+out of gate drive. At the dropout point (VDD 1.024 V, GATE 0.375 V) XM2 had 0.125 V of Vds
+against a Vdsat of 0.181 V, while the pass still had 0.647 V of Vsg. The gate floor is the tail
+node plus Vdsat(XM2), near VREF - Vth, and a wider pair raises it because its Vgs falls. The sizing
+comments that claimed the gate could reach 0.35 V with the pair saturated were wrong. The pass was
+widened from 400 um to 480 um (sense 1.2 um, so N stays 400) and the pair narrowed from 4u/4u to
+3u/4u. Dropout at ss_cold went from 132.0 mV to 108.7 mV on the schematic, and is 100.8 mV on
+the extracted layout with the mirror in 8 um fingers (`signoff run signoff/kreslo.toml`). A pass of 560 um alone
+gave 112.8 mV and would have raised power-down leakage to 4.4 uA at ff_hot.
+
+## Output overshot after clamp release
+At clamp release the amplifier saw the full VREF against FB near 0 V. The gate first slewed from
+VDD to the pass threshold on the fixed tail (about 1 uA into 1.5 pF), then VOUT rose at the pass's
+full current with the FB side of the pair cut off, and the 32u/2u mirror recovered slowly. VOUT
+peaked at 0.995 V at tt and 2 mA, and at 50 uA READY rose while VOUT was still above 0.918 V
+(ss_cold 0.945 V peak, ff_hot 0.969 V). A plain RC on the reference failed, because its exponential
+tail let power-good rise with VOUT still below the band. The amplifier now ramps its own copy of
+the reference from clamp release and snaps it to VREF once power-good rises.
+
+## First soft start timed out at slow, 105 C
+The first ramp was a long PMOS from VREF with its gate at 0 V. At ss, 105 C, 1.08 V and 2 mA
+power-good rose just after the sequencer's 160-cycle timeout, so TIMEOUT rose with wake-up at
+4.72 us, because the ramp device ran into triode as VREFI neared VREF. Its current came from its
+own threshold, while the gate slews on IB/2, so a faster ramp overshot at -40 C (0.920 V with
+L = 5u, 0.935 V with L = 4u at ss_cold and 50 uA). A first copy of IB at IB/8 woke in 4.98 us at
+ss_cold. The ramp is now IB/4 through a PMOS mirror on VREF. Wake-up is 2.8 to 4.0 us at the
+sign-off corners and at most 3.66 us at the crossings, with the peak after release at most
+0.907 V and TIMEOUT low everywhere.
+
+## Wide single fingers simulated off the model's range
+Splitting the 32u/2u mirror load into four 8u/2u fingers for the common centroid moved VOUT down by
+3 mV at tt. A diode-connected sg13_lv_pmos of 32u/2u in one finger sits at 0.517 V of Vsg at 7 uA
+and tt, against 0.429 V for the same width in four fingers, and 20 um fingers already differ by
+10 mV from 10 um ones. The model is not meant for fingers that wide, so the first cut's figures for
+the mirror and for XMCAP (24 um in one finger) were off. The schematic now states the drawn
+fingering (four 8 um fingers a side, XMCAP in three), and no device in the project has a finger
+wider than 12 um.
+
+## READY rose after the hold bench's load step
+The soft start lengthened wake-up at ss_cold and 50 uA to about 4 us, so READY was still low when
+bench/hold.sp stepped the load 4 us after enable, and ready_hold read 0. The step now starts 6 us
+after enable, past the 5 us wake-up limit, and READY is high before it at every corner.
