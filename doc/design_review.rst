@@ -7,7 +7,10 @@ the faults that could be shown. The table keeps each failing case, its severity,
 design or the reason for none, and the test or run that covers it. R1 to R10 come from the first
 review of the plan. S1 to S3 come from a second reading of the plan. V1 to V5 come from the review
 of the changed plan (the READY filter, the pass sized for slow and hot, and the static-error floor
-at every corner).
+at every corner). C1 to C3 are repairs found by a review of the first cut as built,
+on the schematic. W1 to W4 come from the review of the soft start that C3 added to the error
+amplifier. Its reviewer read only the specification and the changed plan, and simulated the
+amplifier in a bench of its own.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +143,57 @@ at every corner).
      - The adaptive mirror's source goes through XMCAP, which caps it at 12 times IB, and the mirror
        load carries the capped tail.
      - reg, step and wakeup start-up at every corner
+   * - C1
+     - The dropout measure searched for the 1 % fall of VOUT from t = 0, before the supply ramp, and
+       read a start-up ring as dropout: 308.6 mV with the pair at 8u/4u (true figure 160.1 mV), and
+       308.9 mV with 10 ohm in series with the pass (true 146.2 mV).
+     - Wrong figure in a binding row
+     - The search starts at the ramp, and no figure is printed when the crossing lies above 1.19 V
+       of supply. The 308 mV in doc/failures.md is corrected.
+     - dropout at ss_cold, in kreslo and ldo_pass
+   * - C2
+     - At ss_cold and 2 mA the amplifier's output device (XM2) left saturation before the pass ran
+       out of gate drive (0.125 V of Vds against 0.181 V of Vdsat at VDD 1.024 V), and at ss, 105 C
+       the loop gain fell to 34 dB. The sizing comments claimed a 0.35 V gate floor with the pair
+       saturated and a 28 uA capped tail.
+     - Costs dropout margin
+     - The gate floor is budgeted as TAIL + Vdsat(XM2). The pass grows to 480 um (sense 1.2 um,
+       N = 400) and the pair narrows to 3u/4u. The VDD and VOUT straps add 0.37 and 0.26 ohm,
+       figured in the layout script. The comments carry the measured operating points. Dropout at
+       ss_cold is 100.8 mV with the three drawn blocks extracted.
+     - dropout (ldo_pass, extracted), pd at ff_hot
+   * - C3
+     - After clamp release VOUT overshot to 0.995 V at tt and 2 mA, and at 50 uA READY rose with VOUT
+       still above 0.918 V (ss_cold 0.945 V peak, ff_hot 0.969 V).
+     - Product failure
+     - A soft start in the amplifier ramps VREFI, the input of XM2, from the IB diode voltage on a
+       copy of IB and snaps it to VREF once PG rises. The peak after release is at most 0.902 V
+       at the sign-off corners with the drawn blocks extracted.
+     - rows ready_band_low, ready_band_high and release_peak at 50 uA and 2 mA, every corner
+   * - W1
+     - With the first ramp (a PMOS from VREF with its gate at 0 V), power-good at ss, 105 C, 1.08 V
+       and 2 mA rose 3.17 us after release against the 3.2 us timeout, because the ramp entered
+       triode near VREF. TIMEOUT rose and wake-up was 4.72 us (wakeup bench at ss_cold, 105 C).
+     - Product failure
+     - The ramp current is a copy of IB (IB/4) through a PMOS mirror on VREF, which stays saturated
+       closer to VREF. Wake-up at ss_hot is 3.66 us and TIMEOUT stays low at every crossing.
+     - wakeup at the crossings (``make crossings``)
+   * - W2
+     - The first ramp current came from a PMOS's own threshold while the gate slews on IB/2, so the
+       two did not track. With IB at 1.5 uA at -40 C the reviewer's bench peaked at 0.932 V.
+     - Costs the peak margin
+     - The ramp current is derived from IB, so the ramp and the gate's slew scale together.
+     - release_peak at every corner and the crossings
+   * - W3
+     - When en falls in READY with PG still high, the snap switch, the precharge switch and the IB
+       pull-down are on together and pull VREF down, 79 uA and 0.671 V at ff, 105 C, 1.32 V.
+     - Product failure
+     - The snap is driven by a NAND of PG and CLAMP_N, so it is off whenever the precharge is on.
+     - pd at ff_hot (the path cannot close by construction)
+   * - W4
+     - The plan gave the ramp current as tens of nA, the ramp as a few hundred ns and the precharge
+       as 0.45 to 0.55 V. Simulated, the first ramp drew 0.31 to 0.67 uA, took 1.5 to 3.2 us from
+       release to PG, and the precharge sat at 0.30 to 0.48 V.
+     - Minor
+     - The schematic's comments give the ramp as IB/4 and state no figure that was not measured.
+     - none needed

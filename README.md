@@ -28,8 +28,8 @@ tail, so the loop's unity-gain frequency follows the output pole as the load gro
 | Block | Ports | Design |
 |---|---|---|
 | ldo_bias | VDD VSS EN IB_EA IB_PG | Beta multiplier (K = 4) in weak inversion on an rppd resistor, with cascodes, a start-up kick and a power-down header. It sources about 2 uA to each output at tt, 1.4 uA at ss_cold and 2.9 uA at ff_hot (start bench, schematic). |
-| ldo_ea | VDD VSS EN IB VREF FB GATE ISNS | Five-transistor NMOS-input amplifier, 4u/4u pair and 32u/2u mirror. The tail is IB/2 plus three copies of the sense current, capped at 12 times IB so that a fully-on pass cannot crush the pair. |
-| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT | 400 um by 0.15 um PMOS pass, a 1 um sense copy (N = 400), a gate clamp, and a 0.8 pF MIM Miller capacitor from GATE to VOUT. |
+| ldo_ea | VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS | Five-transistor NMOS-input amplifier, 3u/4u pair and 32u/2u mirror. The tail is IB/2 plus three copies of the sense current, capped at 12 times IB so that a fully-on pass cannot crush the pair. A soft start ramps the pair's reference input from clamp release on a copy of IB and snaps it to VREF once PG rises, so VOUT does not overshoot after release. |
+| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT | 480 um by 0.15 um PMOS pass in 96 fingers, a 1.2 um sense finger inside the array (N = 400), a gate clamp, and a 0.8 pF MIM Miller capacitor from GATE to VOUT. |
 | ldo_div | VOUT PGTAP FB VSS | 78 rhigh units in the ratio 11 : 2 : 65, about 115 kOhm. FB is 5/6 of VOUT and PGTAP trips power-good at 0.873 V. Written by spice/ldo_div.py. |
 | ldo_pg | VDD VSS EN IB VREF PGTAP PG | Five-transistor NMOS-input comparator, a PMOS gain stage sized to its mirror, and an inverter. The gain stage is needed because the 5T output falls only to its tail node, near 0.5 V at ff_hot and 1.08 V. |
 | kreslo_seq | clk rst_n en pg bias_en clamp_n ready timeout | Wake-up sequencer (OFF, SETTLE for 64 cycles, RELEASE, WAIT_PG, READY) with two-flop synchronisers, a 4-cycle power-good filter, a 160-cycle timeout and a 128-cycle filter on power-good loss in READY. One sg13g2_lgcp_1 gates every flop's clock. |
@@ -39,44 +39,74 @@ The macro is `kreslo_ldo` (VDD VSS VREF EN_BIAS CLAMP_N VOUT PG) in spice/kreslo
 
 ## Results
 
-The table is the spec/table.md of `make test` (`signoff run signoff/kreslo.toml`) on this
-revision. Every figure comes from the schematic, with the kit's wire loads on the long nets,
-because no layout is drawn or extracted yet. Rows shown as not measured have no bench yet and
-stand in signoff/pending.
+The table is the spec/table.md of `signoff run signoff/kreslo.toml` on this revision. Every row
+simulates ldo_ea, ldo_pass and ldo_div from their extracted layouts (Magic, capacitance only) and
+ldo_bias and ldo_pg as schematics with their wire loads. signoff marks such a mixed run "on the
+schematic". Rows shown as not measured have no bench yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage at 1.2 V, 50 uA and 2 mA, typical corner | at least 0.873, at most 0.927 | 0.90233 | V | tt iload=5e-05 | 0.89919 | 0.90233 | met on the schematic |
-| Output voltage over line (1.08 to 1.32 V), load (50 uA to 2 mA) and all corners | at least 0.873, at most 0.927 | 0.90423 | V | ff_hot iload=5e-05 vdd=1.08 | 0.89727 | 0.90423 | met on the schematic |
-| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 134.12 | mV | ss_cold iload=0.002 | 134.12 | 134.12 | met on the schematic |
-| Output voltage of every mismatch sample at 1.08 V, slow, -40 C | at least 0.865, at most 0.935 | 0.90535 | V | ss_cold iload=5e-05 sample 3 | 0.89475 | 0.90535 | met on the schematic |
-| Standard deviation of the output over mismatch at 1.08 V, slow, -40 C | at most 0.01 | 0.0018923 | V | ss_cold iload=0.002, sigma of 30 samples | 0.001865 | 0.0018923 | met on the schematic |
-| Phase margin of the loop broken at the feedback input, at 50 uA and at 2 mA | at least 45 | 60.029 | deg | ss_cold iload=0.002 | 60.029 | 67.196 | met on the schematic |
-| Undershoot for a 50 uA to 2 mA load step with 1 us edges | at most 100 | 51.492 | mV | ff_hot | 33.088 | 51.492 | met on the schematic |
-| Enable to READY, with the output within 2%, at 2 mA, transistors with the sequencer | at most 5 | 2.6363 | us | ss_cold iload=0.002 | 1.8163 | 2.6363 | met on the schematic |
-| Bias current within 5% of its final value after enable, inside the sequencer's 64-cycle settle count at 50 MHz | at most 1.28 | 0.33628 | us | ss_cold | 0.044144 | 0.33628 | met on the schematic |
-| Ground current at 2 mA | at most 100 | 36.249 | uA | tt iload=0.002 | 36.249 | 36.249 | met on the schematic |
-| Ground current at 50 uA | at most 40 | 17.86 | uA | tt iload=5e-05 | 17.86 | 17.86 | met on the schematic |
-| Power-down supply current | at most 5 | 3.8918 | uA | ff_hot | 3.8918 | 3.8918 | met on the schematic |
-| Supply rejection at 100 kHz | at least 25 | 25.977 | dB | ss_cold iload=5e-05 | 25.977 | 37.861 | met on the schematic (stretch) |
-| Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 104.26 | uV | ff_hot iload=5e-05 | 53.695 | 104.26 | missed on the schematic (stretch) |
+| Output voltage at 1.2 V, 50 uA and 2 mA, typical corner | at least 0.873, at most 0.927 | 0.8963 | V | tt iload=0.002 | 0.8963 | 0.89955 | met on the schematic |
+| Output voltage over line (1.08 to 1.32 V), load (50 uA to 2 mA) and all corners | at least 0.873, at most 0.927 | 0.89461 | V | ss_cold iload=0.002 vdd=1.08 | 0.89461 | 0.90073 | met on the schematic |
+| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 100.78 | mV | ss_cold iload=0.002 | 100.78 | 100.78 | met on the schematic |
+| Output voltage of every mismatch sample at 1.08 V, slow, -40 C | at least 0.865, at most 0.935 | 0.88949 | V | ss_cold iload=0.002 sample 7 | 0.88949 | 0.90418 | met on the schematic |
+| Standard deviation of the output over mismatch at 1.08 V, slow, -40 C | at most 0.01 | 0.0026684 | V | ss_cold iload=0.002, sigma of 30 samples | 0.0025575 | 0.0026684 | met on the schematic |
+| Phase margin of the loop broken at the feedback input, at 50 uA and at 2 mA | at least 45 | 63.495 | deg | ss_cold iload=0.002 | 63.495 | 69.518 | met on the schematic |
+| Undershoot for a 50 uA to 2 mA load step with 1 us edges | at most 100 | 53.492 | mV | ff_hot | 33.698 | 53.492 | met on the schematic |
+| Enable to READY, with the output within 2%, at 2 mA, transistors with the sequencer | at most 5 | 4.1163 | us | ss_cold iload=0.002 | 2.8963 | 4.1163 | met on the schematic |
+| Bias current within 5% of its final value after enable, inside the sequencer's 64-cycle settle count at 50 MHz | at most 1.28 | 0.3352 | us | ss_cold | 0.051427 | 0.3352 | met on the schematic |
+| Ground current at 2 mA | at most 100 | 35.351 | uA | tt iload=0.002 | 35.351 | 35.351 | met on the schematic |
+| Ground current at 50 uA | at most 40 | 17.826 | uA | tt iload=5e-05 | 17.826 | 17.826 | met on the schematic |
+| Power-down supply current | at most 5 | 4.1339 | uA | ff_hot | 4.1339 | 4.1339 | met on the schematic |
+| Supply rejection at 100 kHz | at least 25 | 25.052 | dB | ss_cold iload=5e-05 | 25.052 | 35.97 | met on the schematic (stretch) |
+| Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 114.05 | uV | ff_hot iload=5e-05 | 62.54 | 114.05 | missed on the schematic (stretch) |
 | Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 |  | mV |  |  |  | not measured |
 | Sequencer: failures of the self-checking bench against its reference model | at most 0 |  |  |  |  |  | not measured |
 | Sequencer: unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer layout: violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89727 | V | ss_cold iload=0.002 vdd=1.08 | 0.89727 | 0.90423 | met on the schematic |
-| Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.8951 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.8951 | 0.8951 | met on the schematic |
+| Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89461 | V | ss_cold iload=0.002 vdd=1.08 | 0.89461 | 0.90073 | met on the schematic |
+| Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.89333 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.89333 | 0.89333 | met on the schematic |
 | Power-good above 90 % of VDD at 2 mA and 1.08 V with slow devices at 105 C | at least 0.9 | 1 |  | ss_cold iload=0.002 temp=105 vdd=1.08 | 1 | 1 | met on the schematic |
 | Power-good above 90 % of VDD in every mismatch sample at 1.08 V, slow, -40 C | at least 0.9 | 1 |  | ss_cold iload=5e-05 sample 1 | 1 | 1 | met on the schematic |
-| Power-good above 90 % of VDD in every mismatch sample at 1.08 V and 2 mA, typical and fast-hot | at least 0.9 | 0.99994 |  | ff_hot iload=0.002 vdd=1.08 sample 2 | 0.99994 | 1 | met on the schematic |
-| Full-load unity-gain frequency over the light-load one, what the adaptive bias buys | at least 3 | 3.2599 |  | ff_hot iload=0.002 | 3.2599 | 4.1889 | met on the schematic |
+| Power-good above 90 % of VDD in every mismatch sample at 1.08 V and 2 mA, typical and fast-hot | at least 0.9 | 0.99992 |  | ff_hot iload=0.002 vdd=1.08 sample 4 | 0.99992 | 1 | met on the schematic |
+| Full-load unity-gain frequency over the light-load one, what the adaptive bias buys | at least 3 | 3.086 |  | ff_hot iload=0.002 | 3.086 | 3.8499 | met on the schematic |
 | READY stays high through a 50 uA to 2 mA step with 1 us edges, with the sequencer | at least 0.9 | 0.99812 |  | ss_cold iload=0.002 | 0.99812 | 0.99845 | met on the schematic |
+| Output no more than 2 % below 0.900 V from READY on, through wake-up | at least 0.882 | 0.89306 | V | ss_cold iload=5e-05 | 0.89306 | 0.89771 | met on the schematic |
+| Output no more than 2 % above 0.900 V from READY on, through wake-up | at most 0.918 | 0.90133 | V | ff_hot iload=5e-05 | 0.89461 | 0.90133 | met on the schematic |
+| Peak output after the clamp releases, through wake-up | at most 0.927 | 0.90133 | V | ff_hot iload=5e-05 | 0.89529 | 0.90133 | met on the schematic |
+
+Each drawn block also has a configuration of its own with one locked row on the block's extracted
+netlist and the rest as schematics: pm in signoff/ldo_ea.toml (65.5 degrees at worst, ff_hot and
+50 uA), dropout in signoff/ldo_pass.toml (101.2 mV at ss_cold) and vout in signoff/ldo_div.toml
+(0.8946 to 0.9007 V).
 
 The step bench also prints the overshoot when the load falls from 2 mA to 50 uA in 1 us. It is
-33 to 47 mV over the three corners, and at 50 uA the output takes several microseconds to come back,
+35 to 51 mV over the three corners, and at 50 uA the output takes several microseconds to come back,
 because only the load and the divider discharge the 20 pF once the pass is off.
+
+## Layout
+
+ldo_ea, ldo_pass and ldo_div are drawn by layout/kreslo_layout.py from the kit's PCells, one short
+function a block, and flattened so that Magic extracts plain geometry with the schematic's port
+order. ldo_bias, ldo_pg and the macro wrappers stay schematics. The figures come from
+`signoff run signoff/CELL.toml` on this revision: DRC with the kit's deck finds no error, LVS
+matches with no waiver, and the wiring capacitance is Magic's extraction (capacitance only).
+
+| Block | Size | Area | Wiring | Floorplan |
+|---|---|---|---|---|
+| ldo_ea | 32.9 by 43.0 um | 1414 um2 | 153 fF | Pair and mirror load as common centroids (ABBA over BAAB) with dummies, the pair in a substrate-tie ring; tail, fixed and adaptive mirrors in one row with dummies; the soft-start capacitor over the block with its bottom plate on VSS |
+| ldo_pass | 89.7 by 27.5 um | 2475 um2 | 155 fF | One row of 96 fingers with the sense finger in the middle on the same gate line, the clamp at its end, and Cc with its bottom plate on VOUT. The VDD and VOUT straps add 0.37 and 0.26 ohm from the pins to the farthest finger |
+| ldo_div | 242.3 by 7.7 um | 1865 um2 | 158 fF | 78 rhigh units and a dummy at each end in one row, the FB and PGTAP sections interdigitated so that a gradient moves both ratios together |
+
+layout/check_rules.py measures two rules that the kit's deck does not check in full on every drawn
+block: LU.b (every part of an N+ area outside an N-well within 20 um of a substrate tie) and the
+spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation on this revision.
+
+![ldo_ea](doc/layout_ldo_ea.png)
+![ldo_pass](doc/layout_ldo_pass.png)
+![ldo_div](doc/layout_ldo_div.png)
 
 ## Use
 
@@ -84,10 +114,13 @@ because only the load and the divider discharge the 20 pF once the pass is off.
 |---|---|
 | `make` | Builds the sequencer, simulates the macro at the typical corner and prints the table |
 | `make test` | The CI check: builds everything from source and runs `signoff run` on each configuration in signoff/ |
+| `make layout` | Draws ldo_ea, ldo_pass and ldo_div into build/gds with layout/kreslo_layout.py (part of `make build`) |
+| `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
+| `make png` | Renders the layout pictures in doc/ from the GDS |
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout (with its Python module in
+`$PYTHON_EXE`), Magic, Netgen, Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
 figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI
 prints, with the reason for each item.
@@ -101,5 +134,6 @@ prints, with the reason for each item.
 | bench/ | ngspice testbenches, one a figure group |
 | scripts/, mk/ | The sequencer's synthesis and netlisting |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
-| doc/ | The design review and the design failures |
-| tests/ | Planted faults and test inputs |
+| layout/ | The layout script of the drawn blocks, the rule measurement and the picture renderer |
+| doc/ | The design review, the design failures, the crossings and the layout pictures |
+| tests/ | Planted faults, and the tests of the rule measurement |
