@@ -40,6 +40,8 @@ def read(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RuleError(f"{path}: expected one top cell, found {len(tops)}")
+    if tops[0].bbox().empty():
+        raise RuleError(f"{path}: the top cell {tops[0].name} holds no shapes")
     return layout, tops[0]
 
 

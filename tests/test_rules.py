@@ -173,6 +173,10 @@ class RuleTest(unittest.TestCase):
         code, output = self.run_script(path)
         self.assertEqual(code, 2, output)
 
+    def test_empty_layout_fails(self):
+        code, output = self.run_script(write(self.folder, "empty", []))
+        self.assertEqual(code, 2, output)
+
     def test_no_argument_fails(self):
         code, output = self.run_script()
         self.assertEqual(code, 2, output)
