@@ -176,7 +176,7 @@ amplifier in a bench of its own.
        triode near VREF. TIMEOUT rose and wake-up was 4.72 us (wakeup bench at ss_cold, 105 C).
      - Product failure
      - The ramp current is a copy of IB (IB/4) through a PMOS mirror on VREF, which stays saturated
-       closer to VREF. Wake-up at ss_hot is 3.66 us and TIMEOUT stays low at every crossing.
+       closer to VREF. Wake-up at ss_hot is 3.78 us and TIMEOUT stays low at every crossing.
      - wakeup at the crossings (``make crossings``)
    * - W2
      - The first ramp current came from a PMOS's own threshold while the gate slews on IB/2, so the

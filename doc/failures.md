@@ -115,9 +115,10 @@ power-good rose just after the sequencer's 160-cycle timeout, so TIMEOUT rose wi
 4.72 us, because the ramp device ran into triode as VREFI neared VREF. Its current came from its
 own threshold, while the gate slews on IB/2, so a faster ramp overshot at -40 C (0.920 V with
 L = 5u, 0.935 V with L = 4u at ss_cold and 50 uA). A first copy of IB at IB/8 woke in 4.98 us at
-ss_cold. The ramp is now IB/4 through a PMOS mirror on VREF. Wake-up is 2.8 to 4.0 us at the
-sign-off corners and at most 3.66 us at the crossings, with the peak after release at most
-0.907 V and TIMEOUT low everywhere.
+ss_cold. The ramp is now IB/4 through a PMOS mirror on VREF. With the drawn blocks extracted,
+wake-up is 2.9 to 4.1 us at the sign-off corners (`signoff run signoff/kreslo.toml`) and at most
+3.78 us at the crossings (`make crossings`), the peak after release is at most 0.902 V, and TIMEOUT
+stays low everywhere.
 
 ## Wide single fingers simulated off the model's range
 Splitting the 32u/2u mirror load into four 8u/2u fingers for the common centroid moved VOUT down by
