@@ -70,12 +70,10 @@ end
 if vout_peak gt band_high
   meas tran t_high when v(vout)=$&band_high cross=last
 end
+
+* The output from READY on is measured only where READY rose, for the same reason.
 if ready_rose
   meas tran t_ready when v(ready)=$&half rise=last
-end
-
-* output from READY on, only where READY rose, for the same reason
-if ready_rose
   meas tran vout_ready_min min v(vout) from=$&t_ready to=$&tstop_s
   meas tran vout_ready_max max v(vout) from=$&t_ready to=$&tstop_s
 else
