@@ -6,11 +6,7 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+from kreslo_layout import LAYERS
 
 # Wide-line spacing from the SG13G2 Layout Rules, sections 5.16, 5.17 and 5.25: the line is wider than
 # width, the parallel run is longer than run, and the space must be at least space (all um).
