@@ -12,7 +12,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 
 include mk/seq.mk
 
-.PHONY: all build generated layout rules rules-test png sim test crossings clean
+.PHONY: all build generated layout rules rules-test png plots sim test crossings clean
 
 all: sim
 
@@ -39,6 +39,14 @@ rules-test:
 # Render the layout pictures for the datasheet
 png: layout
 	$(PYTHON_EXE) layout/render.py $(KLAYOUT_TECH)/sg13g2.lyp $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
+
+# Simulate the datasheet's curves at the three corners and plot them
+PLOT_BENCHES := reg loop step wakeup
+PLOT_JOBS ?= 4
+
+plots: build
+	$(SIGNOFF) sim signoff/kreslo.toml $(PLOT_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(PLOT_JOBS) --out build/plots
+	python3 doc/plots.py build/plots doc
 
 # Simulate the macro at the typical corner and print the table
 sim: build

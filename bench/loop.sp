@@ -58,6 +58,7 @@ let full = -1/(1 - 1/(2*(ac3.v(fb_div)*(-ac4.vprobe#branch) - (-ac3.vprobe#branc
 let light_db = db(light)
 let full_db = db(full)
 let full_phase = 180/pi*cph(full)
+let light_phase = 180/pi*cph(light)
 meas ac ugf_light when light_db=0 cross=1
 meas ac ugf_full when full_db=0 cross=1
 meas ac phase_full find full_phase at=ugf_full
@@ -66,6 +67,9 @@ let pm_deg = 180 + phase_full
 let ugf_mhz = ugf_full/1e6
 let ugf_ratio = ugf_full/ugf_light
 print pm_deg ugf_mhz ugf_ratio dc_gain_db
+
+* curves for the datasheet
+wrdata loop_gain.txt light_db light_phase full_db full_phase
 
 * operating point at the bench load
 op

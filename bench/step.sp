@@ -25,11 +25,20 @@ VSET set 0 pwl(0 50u 6u 50u 7u 2m 12u 2m 13u 50u)
 XLOAD vout 0 set tb_load
 
 .tran 2n 18u
-.meas tran vout_before_en find v(vout) at=0.19u
-.meas tran vout_light avg v(vout) from=5.5u to=6u
-.meas tran vout_low min v(vout) from=6u to=12u
-.meas tran vout_full avg v(vout) from=11.5u to=12u
-.meas tran vout_high max v(vout) from=12u to=18u
-.meas tran undershoot_mv param='(vout_light - vout_low)*1000'
-.meas tran overshoot_mv param='(vout_high - vout_full)*1000'
+
+.control
+save vout set
+run
+meas tran vout_before_en find v(vout) at=0.19u
+meas tran vout_light avg v(vout) from=5.5u to=6u
+meas tran vout_low min v(vout) from=6u to=12u
+meas tran vout_full avg v(vout) from=11.5u to=12u
+meas tran vout_high max v(vout) from=12u to=18u
+let undershoot_mv = (vout_light - vout_low)*1000
+let overshoot_mv = (vout_high - vout_full)*1000
+print undershoot_mv overshoot_mv
+
+* waveform for the datasheet
+wrdata step_wave.txt v(vout) v(set)
+.endc
 .end

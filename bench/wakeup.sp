@@ -36,7 +36,7 @@ XLOAD vout 0 set tb_load
 .tran 1n {tstop}
 
 .control
-save vout ready timeout
+save vout ready timeout en
 run
 
 * levels before enable and at the end
@@ -56,6 +56,9 @@ let timeout_rose = timeout_peak gt half
 echo "ready = $&ready_rose"
 echo "timeout = $&timeout_rose"
 print vout_pre vout_end
+
+* waveform for the datasheet
+wrdata wakeup_wave.txt v(vout) v(ready) v(en)
 
 * Measure an edge of the band only where VOUT reached it, because a monotonic rise never
 * crosses the upper edge and a failed measure would leave a stale value behind.
