@@ -1,0 +1,190 @@
+# Kreslo datasheet
+
+Kreslo is a capacitor-less low-dropout regulator hard macro on IHP SG13G2. It supplies 0.90 V to the
+ring oscillator and dividers of a clock PLL from the 1.08 to 1.32 V core supply, at loads of 50 uA
+to 2 mA, and needs no external capacitor. A wake-up sequencer in SystemVerilog brings it up from
+power-down and raises READY once the output is good.
+
+The regulator is a PMOS pass device driven by a five-transistor NMOS-input error amplifier with
+Miller compensation. The amplifier is biased adaptively: a 1/400 sense copy of the pass current is
+mirrored into its tail, so the loop's unity-gain frequency rises with the load and follows the
+output pole. The loop is stable at 50 uA and fast at 2 mA with only 20 pF of on-chip capacitance on VOUT.
+
+## Blocks
+
+| Block | Function |
+|---|---|
+| ldo_bias | Beta-multiplier bias on an rppd resistor, with a start-up branch and a power-down header |
+| ldo_ea | Error amplifier with the adaptive tail and a soft start on its reference input |
+| ldo_pass | 480 um PMOS pass, 1.2 um sense finger, gate clamp and 0.8 pF Miller capacitor |
+| ldo_div | rhigh divider, FB at 5/6 of VOUT and a power-good tap at 97 % of 0.90 V |
+| ldo_pg | Power-good comparator and inverter |
+| kreslo_seq | Wake-up sequencer, clocked at 50 MHz through one clock gate |
+
+## Pins
+
+The analog macro is `kreslo_ldo`. The sequencer `kreslo_seq` is placed beside it in the digital
+domain and drives EN_BIAS and CLAMP_N through standard cells.
+
+| Pin | Block | Use | Direction | Description |
+|---|---|---|---|---|
+| VDD | kreslo_ldo | POWER | INOUT | Core supply, 1.08 to 1.32 V |
+| VSS | kreslo_ldo | GROUND | INOUT | Ground |
+| VREF | kreslo_ldo | ANALOG | INPUT | 0.75 V reference, up to 1 kOhm source impedance |
+| EN_BIAS | kreslo_ldo | SIGNAL | INPUT | Bias enable from bias_en, active high |
+| CLAMP_N | kreslo_ldo | SIGNAL | INPUT | Gate clamp from clamp_n, low holds the pass off |
+| VOUT | kreslo_ldo | POWER | OUTPUT | Regulated 0.90 V output |
+| PG | kreslo_ldo | SIGNAL | OUTPUT | Power-good, high while VOUT is above 0.873 V |
+| clk | kreslo_seq | SIGNAL | INPUT | 50 MHz clock |
+| rst_n | kreslo_seq | SIGNAL | INPUT | Reset, asserted low asynchronously, released synchronously |
+| en | kreslo_seq | SIGNAL | INPUT | Regulator enable, asynchronous |
+| pg | kreslo_seq | SIGNAL | INPUT | Power-good from PG, asynchronous |
+| bias_en | kreslo_seq | SIGNAL | OUTPUT | To EN_BIAS |
+| clamp_n | kreslo_seq | SIGNAL | OUTPUT | To CLAMP_N |
+| ready | kreslo_seq | SIGNAL | OUTPUT | Output in regulation |
+| timeout | kreslo_seq | SIGNAL | OUTPUT | Power-good not seen 160 cycles after clamp release |
+
+The drawn blocks have LEF abstracts of their own with the pins of each block (build/lef/, written by
+`make lef`).
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.20 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Load current | 0.05 | | 2 | mA |
+| Load capacitance on VOUT (on chip) | | 20 | | pF |
+| Reference VREF | | 0.75 | | V |
+| Clock frequency | | 50 | | MHz |
+
+The loop was simulated with 20 pF of cap_cmim on VOUT. A much larger load capacitance moves the
+output pole down and costs phase margin at light load, so check the loop bench with your own load
+before you change it.
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the three sign-off corners: tt (1.2 V, 27 C), ss_cold (slow
+devices and high resistance and capacitance, 1.08 V, -40 C) and ff_hot (fast devices and low
+resistance and capacitance, 1.32 V, 105 C). Typical is the tt corner. Where a row sweeps the supply,
+every corner is also run at 1.08, 1.2 and 1.32 V. ldo_ea, ldo_pass and ldo_div are simulated from
+their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with
+estimated wire loads. The figures come from `signoff run signoff/kreslo.toml` in the CI run of
+revision f6ec374, unless the last column names another run. The circuits and the measures of these
+benches have not changed since that revision.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Output voltage | 50 uA, VDD 1.08 to 1.32 V | 0.8981 | 0.8996 | 0.9007 | V | 0.873 to 0.927 | extracted |
+| Output voltage | 2 mA, VDD 1.08 to 1.32 V | 0.8946 | 0.8963 | 0.8972 | V | 0.873 to 0.927 | extracted |
+| Output voltage | 2 mA, 1.08 V, slow devices, 105 C | | 0.8933 | | V | 0.873 to 0.927 | extracted |
+| Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA | 0.8932 | 0.8981 (mean) | 0.9042 | V | 0.865 to 0.935 | extracted |
+| Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 2 mA | 0.8895 | 0.8947 (mean) | 0.9007 | V | 0.865 to 0.935 | extracted |
+| Output sigma, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA and 2 mA | 2.56 | | 2.67 | mV | at most 10 | extracted |
+| Line regulation | 1.08 to 1.32 V, 2 mA | 1.5 | 1.6 | 1.8 | mV | | extracted |
+| Load regulation | 50 uA to 2 mA, 1.2 V | 2.7 | 3.2 | 4.0 | mV | | extracted |
+| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V | | 100.8 | | mV | at most 150 | extracted |
+| Phase margin | 50 uA | 65.2 | 67.3 | 69.5 | deg | at least 45 | extracted |
+| Phase margin | 2 mA | 63.5 | 66.1 | 68.4 | deg | at least 45 | extracted |
+| Unity-gain frequency | 50 uA | 1.76 | 1.87 | 2.01 | MHz | | extracted, make plots |
+| Unity-gain frequency | 2 mA | 6.21 | 6.63 | 6.79 | MHz | | extracted, make plots |
+| Full-load over light-load unity-gain frequency | | 3.09 | 3.54 | 3.85 | | at least 3 | extracted |
+| Undershoot | 50 uA to 2 mA in 1 us | 33.7 | 43.4 | 53.5 | mV | at most 100 | extracted |
+| Overshoot | 2 mA to 50 uA in 1 us | 34.9 | 42.6 | 50.9 | mV | | extracted, make plots |
+| Ground current | 50 uA | | 17.8 | | uA | at most 40 | extracted |
+| Ground current | 2 mA | | 35.4 | | uA | at most 100 | extracted |
+| Ground current, operating point | 50 uA | 12.5 | 17.8 | 27.0 | uA | | extracted, make plots |
+| Ground current, operating point | 2 mA | 30.1 | 35.4 | 44.8 | uA | | extracted, make plots |
+| Power-down supply current | ff_hot, clock running | | | 4.13 | uA | at most 5 | extracted |
+| Supply rejection at 100 kHz | 50 uA | 25.1 | 25.7 | 26.4 | dB | at least 25 (stretch) | extracted |
+| Supply rejection at 100 kHz | 2 mA | 33.7 | 36.0 | 36.0 | dB | at least 25 (stretch) | extracted |
+| Output noise, 10 Hz to 1 MHz | 50 uA, estimate from .noise | 86.3 | 99.0 | 114.1 | uVrms | at most 60 (stretch, missed) | extracted |
+| Output noise, 10 Hz to 1 MHz | 2 mA, estimate from .noise | 62.5 | 73.0 | 87.0 | uVrms | at most 60 (stretch, missed) | extracted |
+| Wake-up, en to READY with VOUT within 2 % | 2 mA | 2.90 | 3.32 | 4.12 | us | at most 5 | extracted, with the sequencer's RTL |
+| Bias start-up to within 5 % | | 0.05 | 0.05 | 0.34 | us | at most 1.28 | schematic (ldo_bias) |
+| Output from READY on, through wake-up | 50 uA and 2 mA | 0.8931 | | 0.9013 | V | 0.882 to 0.918 | extracted, with the sequencer's RTL |
+| Peak output after clamp release | 50 uA and 2 mA | | | 0.9013 | V | at most 0.927 | extracted, with the sequencer's RTL |
+
+Line and load regulation are differences of the output voltage rows above. The rows marked
+"make plots" were read from the bench output of `make plots` at revision 864acda, which runs the
+same benches on the same circuits. The ground current, power-down current and dropout rows are
+specified at one corner each, so they have a single figure.
+
+The regulator's behaviour over the whole range of line and load, and its noise spectrum, are
+given by the Python model (model.md), whose agreement with the transistors is checked at every
+corner by the model bench.
+
+![VOUT over line and load](plot_vout.png)
+
+*Output voltage against supply at 50 uA and 2 mA, three corners (reg bench, `make plots`).*
+
+![Loop gain](plot_loop.png)
+
+*Loop gain and phase at 50 uA (dashed) and 2 mA (solid), three corners (loop bench, `make plots`).*
+
+![Load step](plot_step.png)
+
+*Load step from 50 uA to 2 mA and back with 1 us edges, three corners (step bench, `make plots`).*
+
+## Wake-up and power-down
+
+The sequencer runs from the 50 MHz clock and steps through five states. Each step below is in
+clock cycles of 20 ns.
+
+| State | Outputs | Leaves when |
+|---|---|---|
+| OFF | bias_en, clamp_n, ready low | en is seen high after its two-flop synchroniser |
+| SETTLE | bias_en high | 64 cycles have passed, which covers the bias start-up at every corner |
+| RELEASE | clamp_n high | one cycle later |
+| WAIT_PG | clamp_n high | pg has been seen high for 4 cycles after its synchroniser |
+| READY | ready high | pg is seen low for 128 cycles, which returns to WAIT_PG |
+
+After clamp release the error amplifier's reference input is ramped from a copy of the bias
+current, and it is snapped to VREF once PG rises. The output therefore rises without overshoot,
+and READY rises with VOUT already inside 2 % of 0.90 V. TIMEOUT is set if pg is not seen 160
+cycles after RELEASE (about 4.6 us after en) and stays set until en falls. READY can still follow a
+late pg. en falling in any state clamps the pass gate and returns the sequencer to OFF one cycle
+after its synchroniser. Wait for READY before you start the PLL, and treat TIMEOUT as a fault.
+
+In power-down (en low) the bias is off, the clamp holds the pass gate at VDD, PG is held low and
+no flop of the sequencer is clocked, because the clock gate's enable is low. The power-down
+current above includes the sequencer's gate-level netlist at transistor level with the clock
+running, and the pass device's leakage at ff_hot, which dominates it.
+
+![Wake-up](plot_wakeup.png)
+
+*Wake-up at 2 mA with the sequencer's RTL in the loop, three corners (wakeup bench, `make plots`).
+The grey band is VOUT within 2 % of 0.90 V.*
+
+## Layout
+
+ldo_ea, ldo_pass and ldo_div are drawn from the kit's PCells and pass the kit's DRC deck and LVS
+on their own (`signoff run signoff/CELL.toml`). ldo_bias and ldo_pg are not drawn yet, and the
+sequencer's layout comes from the stock OpenROAD flow (`make flow`).
+
+| Block | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| ldo_ea | 32.9 | 43.0 | 1414 |
+| ldo_pass | 89.7 | 27.5 | 2475 |
+| ldo_div | 242.3 | 7.7 | 1865 |
+
+The pass device's VDD and VOUT straps add 0.37 and 0.26 ohm between the pins and the farthest
+finger. Route VDD and VOUT to the ldo_pass pins on wide metal, because each ohm in series with
+either drops 2 mV at 2 mA.
+
+![ldo_ea](layout_ldo_ea.png)
+![ldo_pass](layout_ldo_pass.png)
+![ldo_div](layout_ldo_div.png)
+
+## Limitations
+
+- Output noise misses its 60 uVrms stretch goal by up to 54 uVrms. The error amplifier's input pair
+  runs at about 1 uA and its white noise dominates.
+- At the crossing of fast devices, 105 C and 1.08 V, the full-load bandwidth gain is 2.88 against
+  its goal of 3 (doc/crossings.md). The loop stays stable there.
+- Offsets are untrimmed. The output sigma from mismatch is 2.7 mV.
+
+## Plots
+
+The plots in this datasheet are written by `make plots` (doc/plots.py) from the reg, loop, step and
+wakeup benches at the three corners. The layout pictures are written by `make png`.
