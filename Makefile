@@ -12,7 +12,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 
 include mk/seq.mk
 
-.PHONY: all build generated layout rules rules-test png sim test crossings clean
+.PHONY: all build generated layout rules rules-test flow-test png sim test crossings clean
 
 all: sim
 
@@ -36,6 +36,10 @@ rules: layout
 rules-test:
 	$(PYTHON_EXE) -m unittest -v tests.test_rules
 
+# Test the flow script's report parsing
+flow-test:
+	$(PYTHON_EXE) -m unittest -v tests.test_flow
+
 # Render the layout pictures for the datasheet
 png: layout
 	$(PYTHON_EXE) layout/render.py $(KLAYOUT_TECH)/sg13g2.lyp $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
@@ -46,7 +50,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build rules-test rules
+test: build rules-test flow-test rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
