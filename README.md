@@ -108,6 +108,39 @@ spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation 
 ![ldo_pass](doc/layout_ldo_pass.png)
 ![ldo_div](doc/layout_ldo_div.png)
 
+## Sequencer
+
+The seq bench (tb/seq_bench.sh) runs two Icarus testbenches, each on the RTL and on the sequencer's
+Yosys netlist of kit cells at zero delay. kreslo_seq_tb compares the outputs with a reference model
+(tb/kreslo_seq_model.sv) once a cycle, 1 ns before the rising clock edge, and after every reset
+assertion. It runs directed cases (a normal wake-up, en falling in every state, short en pulses, pg
+never rising, pg lost in READY for 1, 127, 128, 129 and 300 cycles, reset in every state) and 400
+random episodes of en, pg and reset from a fixed seed, about 228,000 cycles in all, and fails if a
+case never reaches a state or event that it needs. kreslo_seq_reset_tb drives every input to X, then
+to defined levels with reset asserted, releases reset and counts outputs that are X or Z, with en
+and pg low and high at the release.
+
+The clock gate's enable also holds while the en synchroniser is not empty. Gated on en and the
+state alone, a short en pulse would leave a stale 1 in the synchroniser with its clock stopped, and
+the next wake-up would come one or two cycles early. The model keeps the clock running in the same
+way.
+
+The flow bench (flow/flow.py) takes the sequencer through the stock OpenROAD flow in `$FLOW_HOME`
+(platform ihp-sg13g2) to detailed routing with CORNERS = slow fast, at 50 MHz. flow/timing.tcl then
+times the routed layout with both corners' Liberty loaded, OpenRCX parasitics and a derate of 0.95
+early and 1.05 late. The work folders go under the run's folder, or build/flow when you run the
+script by hand.
+
+| Figure | Value | Where |
+|---|---|---|
+| Failures against the model | 0 | RTL and netlist |
+| Unknown outputs after reset | 0 | RTL and netlist |
+| Worst setup slack | 14.78 ns | slow, timeout to its output |
+| Worst hold slack | 0.070 ns | fast, removal of the internal reset at pg_sync[1] |
+| Violations after detailed routing | 0 | |
+
+The flow takes about 70 s on 2 cores.
+
 ## Use
 
 | Command | What it does |
@@ -115,11 +148,12 @@ spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation 
 | `make` | Builds the sequencer, simulates the macro at the typical corner and prints the table |
 | `make test` | The CI check: builds everything from source and runs `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws ldo_ea, ldo_pass and ldo_div into build/gds with layout/kreslo_layout.py (part of `make build`) |
+| `make flow-test` | Tests the flow script's report parsing (part of `make test`) |
 | `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
 | `make png` | Renders the layout pictures in doc/ from the GDS |
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout (with its Python module in
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow in `$FLOW_HOME`, KLayout (with its Python module in
 `$PYTHON_EXE`), Magic, Netgen, Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
 figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI
@@ -132,8 +166,10 @@ prints, with the reason for each item.
 | spice/ | One hand-written subcircuit a block, and the macro wrappers |
 | rtl/ | The wake-up sequencer in SystemVerilog |
 | bench/ | ngspice testbenches, one a figure group |
+| tb/ | The sequencer's testbenches, its reference model and the script of the seq bench |
+| flow/ | The sequencer's OpenROAD flow script, configuration, constraints and timing report |
 | scripts/, mk/ | The sequencer's synthesis and netlisting |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
 | layout/ | The layout script of the drawn blocks, the rule measurement and the picture renderer |
 | doc/ | The design review, the design failures, the crossings and the layout pictures |
-| tests/ | Planted faults, and the tests of the rule measurement |
+| tests/ | Planted faults, the tests of the rule measurement and of the flow script's parsing, and their cases |
