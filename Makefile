@@ -12,7 +12,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 
 include mk/seq.mk
 
-.PHONY: all build generated layout rules rules-test flow-test png plots sim test crossings clean
+.PHONY: all build generated layout rules rules-test flow flow-test png plots sim test crossings clean
 
 all: sim
 
@@ -35,6 +35,10 @@ rules: layout
 
 rules-test:
 	$(PYTHON_EXE) -m unittest -v tests.test_rules
+
+# Take the sequencer through the stock OpenROAD flow into build/flow
+flow: seq
+	python3 flow/flow.py
 
 # Test the flow script's report parsing
 flow-test:

@@ -159,14 +159,18 @@ The grey band is VOUT within 2 % of 0.90 V.*
 ## Layout
 
 ldo_ea, ldo_pass and ldo_div are drawn from the kit's PCells and pass the kit's DRC deck and LVS
-on their own (`signoff run signoff/CELL.toml`). ldo_bias and ldo_pg are not drawn yet, and the
-sequencer's layout comes from the stock OpenROAD flow (`make flow`).
+on their own (`signoff run signoff/CELL.toml`). ldo_bias and ldo_pg are not drawn yet. The
+sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`) at 30 % core
+utilisation, with 2901 um2 of standard cells, no violation left after detailed routing, and a worst
+slack of 14.78 ns for setup and 0.070 ns for hold over the slow and fast corners with a 5 % derate
+(flow bench, `signoff sim signoff/kreslo.toml flow` at revision c16a4c6).
 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | ldo_ea | 32.9 | 43.0 | 1414 |
 | ldo_pass | 89.7 | 27.5 | 2475 |
 | ldo_div | 242.3 | 7.7 | 1865 |
+| kreslo_seq | 121.2 | 121.2 | 14685 |
 
 The pass device's VDD and VOUT straps add 0.37 and 0.26 ohm between the pins and the farthest
 finger. Route VDD and VOUT to the ldo_pass pins on wide metal, because each ohm in series with
