@@ -7,16 +7,18 @@ PYTHON_EXE ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 DRAWN    := ldo_ea ldo_pass ldo_div
 GDS      := $(DRAWN:%=build/gds/%.gds)
+LEF      := $(DRAWN:%=build/lef/%.lef)
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
 
-.PHONY: all build generated layout rules rules-test png sim test crossings clean
+.PHONY: all build generated layout lef rules rules-test png sim test crossings clean
 
 all: sim
 
-build: seq generated layout
+build: seq generated layout lef
 
 # Check that the committed generated netlists match their generators
 generated:
@@ -28,6 +30,12 @@ layout: $(GDS)
 
 $(GDS) &: layout/kreslo_layout.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/kreslo_layout.py
+
+# Write the LEF abstract of each drawn block
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds layout/ports/%.ports layout/kreslo_lef.py
+	$(PYTHON_EXE) layout/kreslo_lef.py --tech $(TECH_LEF) $< $* layout/ports/$*.ports $@
 
 # Measure LU.b and the wide-line spacing rules on every drawn block
 rules: layout
