@@ -14,7 +14,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 include mk/seq.mk
 
-.PHONY: all build generated layout lef rules rules-test png sim test crossings clean
+.PHONY: all build generated layout lef lef-test rules rules-test png sim test crossings clean
 
 all: sim
 
@@ -37,6 +37,9 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds layout/ports/%.ports layout/kreslo_lef.py
 	$(PYTHON_EXE) layout/kreslo_lef.py --tech $(TECH_LEF) $< $* layout/ports/$*.ports $@
 
+lef-test:
+	$(PYTHON_EXE) -m unittest -v tests.test_lef
+
 # Measure LU.b and the wide-line spacing rules on every drawn block
 rules: layout
 	$(PYTHON_EXE) layout/check_rules.py $(GDS)
@@ -54,7 +57,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build rules-test rules
+test: build rules-test rules lef-test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
