@@ -194,8 +194,7 @@ def find_pins(layout, top, metals, ports):
         texts = layout.find_layer(metal.number, TEXT)
         if texts is None:
             continue
-        pins = [shape.polygon for shape in top.shapes(layout.find_layer(metal.number, PIN)).each()
-                if shape.is_box() or shape.is_polygon()] if layout.find_layer(metal.number, PIN) is not None else []
+        pins = list(region(layout, top, metal.number, PIN).each())
         drawn = region(layout, top, metal.number, 0)
         for label in top.shapes(texts).each():
             if not label.is_text():
@@ -235,8 +234,8 @@ def open_pins(layout, top, metals, ports, boundary):
     """Return the window that each layer opens around its pins, and add the pins' access strips.
 
     Each pin gets the shortest strip on its own layer from one of its rectangles to the cell's edge
-    that keeps its clearance from other nets' metal. The pin's own metal inside that strip becomes
-    part of the pin, so the router meets the pin and not a blockage at the edge.
+    that keeps clear of other nets' metal. Its own metal inside that strip is written as part of the
+    pin, because as OBS it would fence the pin off at the edge.
     """
     dbu = layout.dbu
     windows = {metal.name: db.Region() for metal in metals}
