@@ -108,6 +108,43 @@ spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation 
 ![ldo_pass](doc/layout_ldo_pass.png)
 ![ldo_div](doc/layout_ldo_div.png)
 
+### LEF abstracts
+
+layout/kreslo_lef.py writes a LEF abstract of each drawn block to build/lef/CELL.lef, and each
+block's configuration names it with the lef key, so that signoff checks it against the GDS. The
+macro is a CLASS BLOCK the size of the cell's bounding box, with an ORIGIN that keeps the GDS's
+coordinates. A pin is every pin shape (datatype 2) under a label of its name on the text layer
+(datatype 25) of a routing metal, and each pin shape is written whole. Its USE and DIRECTION come
+from the block's table in layout/ports/CELL.ports, as the circuit drives it.
+
+| Pin | ldo_ea | ldo_pass | ldo_div |
+|---|---|---|---|
+| VDD | POWER INOUT | POWER INOUT | |
+| VSS | GROUND INOUT | GROUND INOUT | GROUND INOUT |
+| VOUT | | POWER OUTPUT | POWER INPUT |
+| GATE | ANALOG OUTPUT | ANALOG INPUT | |
+| ISNS | ANALOG INPUT | ANALOG OUTPUT | |
+| FB | ANALOG INPUT | | ANALOG OUTPUT |
+| PGTAP | | | ANALOG OUTPUT |
+| VREF, IB | ANALOG INPUT | | |
+| EN, PG | SIGNAL INPUT | | |
+| CLAMP_N | SIGNAL INPUT | SIGNAL INPUT | |
+
+The OBS covers the whole block on every routing layer of the kit's sg13g2_tech.lef (Metal1 to
+TopMetal2), drawn or not, so that nothing is routed over the amplifier's and divider's nodes. It is
+opened around each pin by the kit's spacing for the pin's width and length, and along the shortest
+strip from the pin to the cell's edge that keeps clear of other nets. Metal inside an opening stays
+under OBS, except the pin's own metal inside its strip, which is written as part of the pin (IB and
+ISNS of ldo_ea, whose tracks run 0.145 um past their pin shapes). The writer stops with an error for
+a pin with no label, a label with no pin shape or no entry in the table, a pin that no strip can
+reach, and a GDS that cannot be read, and it leaves no LEF behind.
+
+Notes on extracting LEF with Abstract (steps 5 and 7) records two behaviours of a commercial
+abstract generator that this writer keeps or avoids. Its OBS spans every layer listed for the
+boundary, even one that the GDS does not draw, as here. Its boundary pins are cut to the depth of
+the metal at the edge, so that a 2.53 by 0.6 um pin came out 0.6 um long, and the notes advise
+against them for IP. This writer never cuts a pin.
+
 ## Use
 
 | Command | What it does |
@@ -115,6 +152,8 @@ spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation 
 | `make` | Builds the sequencer, simulates the macro at the typical corner and prints the table |
 | `make test` | The CI check: builds everything from source and runs `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws ldo_ea, ldo_pass and ldo_div into build/gds with layout/kreslo_layout.py (part of `make build`) |
+| `make lef` | Writes the LEF abstract of each drawn block into build/lef with layout/kreslo_lef.py (part of `make build`) |
+| `make lef-test` | Runs the LEF writer's tests (part of `make test`) |
 | `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
 | `make png` | Renders the layout pictures in doc/ from the GDS |
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
@@ -134,6 +173,6 @@ prints, with the reason for each item.
 | bench/ | ngspice testbenches, one a figure group |
 | scripts/, mk/ | The sequencer's synthesis and netlisting |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
-| layout/ | The layout script of the drawn blocks, the rule measurement and the picture renderer |
+| layout/ | The layout script of the drawn blocks, the rule measurement, the LEF abstract writer with its port tables (layout/ports), and the picture renderer |
 | doc/ | The design review, the design failures, the crossings and the layout pictures |
-| tests/ | Planted faults, and the tests of the rule measurement |
+| tests/ | Planted faults, the tests of the rule measurement and of the LEF writer, and the writer's test layouts and port tables (tests/cases) |
