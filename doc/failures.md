@@ -133,3 +133,20 @@ wider than 12 um.
 The soft start lengthened wake-up at ss_cold and 50 uA to about 4 us, so READY was still low when
 bench/hold.sp stepped the load 4 us after enable, and ready_hold read 0. The step now starts 6 us
 after enable, past the 5 us wake-up limit, and READY is high before it at every corner.
+
+## Short en pulse left a stale sample in the en synchroniser
+The sequencer's reference model was first written with the clock gate enabled by en or a state
+other than OFF. It then disagreed with the RTL in 172 comparisons, all in the short-en-pulse and
+en-falling cases. With that enable, an en pulse one or two cycles long is caught in the
+synchroniser and then the clock stops, so the stale 1 brings the next wake-up one or two cycles
+early. The RTL already holds the enable until the en synchroniser is empty, so the model was
+changed to match it. The cost is at most two clocked cycles after en falls in OFF.
+
+## A full OBS cover fenced every pin off
+The first LEF abstracts covered the whole block with OBS on every routing layer. The pins sit 0.03
+to 0.145 um inside the cell's bounding box, because wells, implants and some track ends reach past
+them, so the cover cut every pin off from the cell's edge. The writer now opens the cover around
+each pin by the kit's spacing and along the shortest strip from the pin to a clear edge. IB and
+ISNS of ldo_ea end 0.145 um short of their own Metal2 tracks, so their metal inside the strip is
+written as part of the pin instead of as OBS. Cover narrower than the layer's minimum width, left
+between openings and the edge (10 nm slivers on Metal1 of ldo_ea), is removed.
