@@ -10,7 +10,8 @@ of the changed plan (the READY filter, the pass sized for slow and hot, and the 
 at every corner). C1 to C3 are repairs found by a review of the first cut as built,
 on the schematic. W1 to W4 come from the review of the soft start that C3 added to the error
 amplifier. Its reviewer read only the specification and the changed plan, and simulated the
-amplifier in a bench of its own.
+amplifier in a bench of its own. L1 was found by the sequencer's testbench, whose reference model
+was written from the plan's description of the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +198,11 @@ amplifier in a bench of its own.
      - Minor
      - The schematic's comments give the ramp as IB/4 and state no figure that was not measured.
      - none needed
+   * - L1
+     - The plan enables the sequencer's clock gate with en or a state other than OFF. An en pulse one
+       or two cycles long is then caught in the en synchroniser and the clock stops, so the stale 1
+       starts the next wake-up one or two cycles early.
+     - Minor
+     - The RTL holds the enable until the en synchroniser is empty, at the cost of at most two
+       clocked cycles after en falls in OFF. The reference model does the same.
+     - seq bench (short en pulses, en falling in every state, random episodes)
