@@ -9,6 +9,9 @@ The loop stays stable from light to full load without a large capacitor because 
 amplifier is biased adaptively. A 1/N sense copy of the pass current is mirrored into the amplifier's
 tail, so the loop's unity-gain frequency follows the output pole as the load grows.
 
+To integrate the macro, read the [datasheet](doc/datasheet.md): pins, operating conditions, the
+electrical table over the corners, the wake-up sequence and the layout.
+
 ```
           VDD ──────────────┬───────────────┬──────────────────────┐
                      ┌──────┴─────┐   ┌─────┴──────────────┐       │
@@ -190,6 +193,8 @@ The flow takes about 70 s on 2 cores.
 | `make flow-test` | Tests the flow script's report parsing (part of `make test`) |
 | `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
 | `make png` | Renders the layout pictures in doc/ from the GDS |
+| `make plots` | Simulates the reg, loop, step and wakeup benches at the three corners and writes the datasheet's plots in doc/ with doc/plots.py |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow |
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow in `$FLOW_HOME`, KLayout (with its Python module in
