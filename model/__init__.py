@@ -1,0 +1,1 @@
+# Kreslo regulator model

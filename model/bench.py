@@ -1,0 +1,75 @@
+# Kreslo model against the transistors
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import blocks, ldo, ngspice
+
+NOISE_BAND = (10.0, 1e6)
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise ngspice.SimulationError(f"${name} is not set; run this through signoff")
+    return value
+
+
+def transistors(corner, vdd, iload):
+    """The whole macro in the regulation bench's transient, every analog block as transistors."""
+    _, found = corner.run("reg.sp", "macro", vdd=vdd, iload=iload)
+    return {name: ngspice.need(found, name, "reg.sp")
+            for name in ("vout", "vout_before_en", "pg_ratio")}
+
+
+def main():
+    vdd = float(environment("SIGNOFF_VDD"))
+    iload = float(environment("SIGNOFF_ILOAD"))
+    corner = blocks.Corner(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                           Path(environment("SIGNOFF_DIR")))
+    print(f"model: corner {environment('SIGNOFF_CORNER')}, {vdd:g} V, {iload * 1e3:g} mA", flush=True)
+
+    # block benches, then the model
+    div = blocks.divider(corner, blocks.VOUT_NOMINAL)
+    p, op = blocks.operating_point(corner, vdd, iload, div)
+    vout_model = ldo.output_voltage(p)
+    noise = ldo.integrate_noise(p.frequency, ldo.output_noise(p), *NOISE_BAND)
+
+    # transistors
+    macro = transistors(corner, vdd, iload)
+    error = vout_model - macro["vout"]
+
+    figures = {
+        "vout_model": vout_model,
+        "vout_tran": macro["vout"],
+        "err_mv": abs(error) * 1e3,
+        "vout_before_en": macro["vout_before_en"],
+        "pg_ratio": macro["pg_ratio"],
+        "beta": p.beta,
+        "vos_mv": p.vos * 1e3,
+        "a_ea": p.a_ea,
+        "adaptive_loop": ldo.adaptive_loop_gain(p),
+        "gm_ea_us": p.gm_ea * 1e6,
+        "gate_v": op["gate"],
+        "isense_ua": op["isense"] * 1e6,
+        "gm_pass_ms": p.gm_pass * 1e3,
+        "gds_pass_ms": p.gds_pass * 1e3,
+        "loop_gain_db": 20 * math.log10(ldo.loop_gain(p)),
+        "ugf_mhz": ldo.unity_gain_frequency(p) / 1e6,
+        "load_reg_mv_per_ma": ldo.load_regulation(p),
+        "line_reg_mv_per_v": ldo.line_regulation(p) * 1e3,
+        "noise_uvrms": noise * 1e6,
+    }
+    print(f"model: {'over' if error > 0 else 'under'} the transistors by {abs(error) * 1e3:.3f} mV")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"model: FAILED: {failure}", file=sys.stderr)
+        sys.exit(1)
