@@ -11,6 +11,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
+include mk/model.mk
 
 .PHONY: all build generated layout rules rules-test png sim test crossings clean
 
@@ -46,7 +47,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build rules-test rules
+test: build model-test rules-test rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

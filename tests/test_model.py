@@ -1,0 +1,201 @@
+# Tests of the regulator model's arithmetic and parsing
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import ldo, ngspice, records, sweep  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+def parameters(**changes):
+    """A set worked by hand: A_eff = 21/(1 - 0.3) = 30, R_out = 500 ohm, T = 0.8 x 30 x 20m x 500 = 240."""
+    values = dict(beta=0.8, r_div=100e3, vos=-4e-3, a_ea=21.0, gm_ea=50e-6, r_sense=5e3,
+                  a_supply=0.9, gm_pass=20e-3, gds_pass=1.99e-3, gm_sense=60e-6, c_gate=0.3e-12,
+                  c_miller=1e-12, c_out=21e-12, frequency=np.logspace(1, 6, 101),
+                  noise_ea=np.full(101, 40e-9), noise_div=np.full(101, 30e-9))
+    values.update(changes)
+    return ldo.Parameters(**values)
+
+
+class Equations(unittest.TestCase):
+
+    def test_loop_gain(self):
+        print("model: loop gain of the hand-worked set", flush=True)
+        p = parameters()
+        self.assertAlmostEqual(ldo.adaptive_loop_gain(p), 0.3, places=12)
+        self.assertAlmostEqual(ldo.amplifier_gain(p), 30.0, places=9)
+        self.assertAlmostEqual(ldo.output_resistance(p), 500.0, places=9)
+        self.assertAlmostEqual(ldo.loop_gain(p), 240.0, places=9)
+
+    def test_output_voltage(self):
+        # (0.75 - 0.004 x 240/241)/0.8
+        print("model: output voltage by hand, 0.932520747 V", flush=True)
+        self.assertAlmostEqual(ldo.output_voltage(parameters()), 0.9325207469, places=9)
+
+    def test_offset_sign(self):
+        print("model: a positive offset raises the output", flush=True)
+        up = ldo.output_voltage(parameters(vos=+4e-3))
+        self.assertAlmostEqual(up, (0.75 + 0.004 * 240 / 241) / 0.8, places=12)
+        self.assertGreater(up, ldo.output_voltage(parameters()))
+
+    def test_load_regulation(self):
+        # -500/241 ohm
+        print("model: load regulation by hand, -2.0746888 ohm", flush=True)
+        self.assertAlmostEqual(ldo.load_regulation(parameters()), -2.0746887967, places=9)
+
+    def test_line_regulation(self):
+        # GATE follows (0.9 - 0.3)/(1 - 0.3) of VDD; 500 x (1.99m + 20m x 0.1428571)/241
+        print("model: line regulation by hand, 0.0100563 V/V", flush=True)
+        p = parameters()
+        self.assertAlmostEqual(ldo.supply_tracking(p), 0.6 / 0.7, places=12)
+        self.assertAlmostEqual(ldo.line_regulation(p), 500 * (1.99e-3 + 20e-3 / 7) / 241, places=12)
+
+    def test_tracking_gate_leaves_gds(self):
+        print("model: a gate that follows VDD exactly leaves only gds", flush=True)
+        p = parameters(a_supply=1.0)
+        self.assertAlmostEqual(ldo.line_regulation(p), 500 * 1.99e-3 / 241, places=12)
+
+    def test_noise_in_band(self):
+        # 50 nV/rtHz at FB, 1/0.8 x 240/241 at low frequency
+        print("model: noise at 10 Hz through the closed loop", flush=True)
+        p = parameters()
+        expected = 50e-9 / 0.8 * 240 / 241
+        self.assertAlmostEqual(ldo.output_noise(p)[0] / expected, 1.0, places=6)
+
+    def test_unity_gain_frequency(self):
+        # T0/(2 pi b1), b1 = 600k x 1.3p + 500 x 22p + 20m x 600k x 500 x 1p = 6.791 us; the
+        # second pole sits near 115 MHz
+        print("model: unity-gain frequency by hand, 5.625 MHz", flush=True)
+        ugf = ldo.unity_gain_frequency(parameters())
+        self.assertAlmostEqual(ugf / (240 / (2 * np.pi * 6.791e-6)), 1.0, delta=0.01)
+
+
+class Integration(unittest.TestCase):
+
+    def test_white(self):
+        print("model: white noise integrates to S sqrt(band)", flush=True)
+        frequency = np.logspace(1, 6, 101)
+        rms = ldo.integrate_noise(frequency, np.full(101, 10e-9), 10, 1e6)
+        self.assertAlmostEqual(rms, 10e-9 * np.sqrt(1e6 - 10), places=15)
+
+    def test_flicker(self):
+        print("model: flicker noise integrates to K sqrt(ln(high/low))", flush=True)
+        frequency = np.logspace(1, 6, 101)
+        rms = ldo.integrate_noise(frequency, 1e-6 / np.sqrt(frequency), 10, 1e6)
+        self.assertAlmostEqual(rms, 1e-6 * np.sqrt(np.log(1e5)), places=15)
+
+    def test_band_outside_spectrum(self):
+        print("model: a band beyond the spectrum fails", flush=True)
+        with self.assertRaises(ValueError):
+            ldo.integrate_noise(np.logspace(2, 6, 5), np.ones(5), 10, 1e6)
+
+
+class Sweeps(unittest.TestCase):
+
+    def test_crossing_rising_and_falling(self):
+        print("model: crossings of a rising and a falling curve", flush=True)
+        x = [0.0, 1.0, 2.0, 3.0]
+        self.assertAlmostEqual(sweep.crossing(x, [0, 10, 20, 30], 25, "rising"), 2.5)
+        self.assertAlmostEqual(sweep.crossing(x, [30, 20, 10, 0], 25, "falling"), 0.5)
+
+    def test_crossing_missing(self):
+        print("model: a target outside the sweep fails", flush=True)
+        with self.assertRaises(sweep.SweepError):
+            sweep.crossing([0, 1, 2], [0, 1, 2], 5, "short sweep")
+
+    def test_slope_sign(self):
+        print("model: slope keeps its sign", flush=True)
+        x = np.linspace(0, 1, 11)
+        self.assertAlmostEqual(sweep.slope_at(x, 3 - 2 * x, 0.5, 0.1, "line"), -2.0)
+
+    def test_worst_in_both_orders(self):
+        print("model: the lowest and highest point in both orders", flush=True)
+        low = {"vout": 0.8946, "line_reg": 0.012}
+        high = {"vout": 0.9007, "line_reg": 0.015}
+        for order in ([low, high], [high, low]):
+            self.assertIs(records.worst(order, "vout", -1), low)
+            self.assertIs(records.worst(order, "line_reg", +1), high)
+
+
+class Parsing(unittest.TestCase):
+
+    def test_table(self):
+        print("model: a wrdata table", flush=True)
+        data = ngspice.table(CASES / "sweep.txt", ["v-sweep", "v(gate)"])
+        self.assertEqual(data["v(gate)"], [0.4594, 0.5209, 0.6491])
+
+    def test_table_missing(self):
+        print("model: a table that the run never wrote", flush=True)
+        with self.assertRaisesRegex(ngspice.SimulationError, "wrote no such table"):
+            ngspice.table(CASES / "absent.txt", ["v-sweep"])
+
+    def test_table_garbled(self):
+        print("model: a garbled number in a table", flush=True)
+        with self.assertRaisesRegex(ngspice.SimulationError, "line 3"):
+            ngspice.table(CASES / "sweep_garbled.txt", ["v-sweep", "v(gate)"])
+
+    def test_table_short_row(self):
+        print("model: a table row with a field missing", flush=True)
+        with self.assertRaisesRegex(ngspice.SimulationError, "2 fields"):
+            ngspice.table(CASES / "sweep_short_row.txt", ["v-sweep"])
+
+    def test_table_missing_column(self):
+        print("model: a column that the table lacks", flush=True)
+        with self.assertRaisesRegex(ngspice.SimulationError, "no column"):
+            ngspice.table(CASES / "sweep.txt", ["v(diode)"])
+
+    def test_log_figures(self):
+        print("model: figures of a good log", flush=True)
+        text = (CASES / "run_good.log").read_text()
+        ngspice.check_log("case", 0, text)
+        found = ngspice.figures(text)
+        self.assertAlmostEqual(ngspice.need(found, "beta", "case"), 0.83333198647)
+        self.assertAlmostEqual(ngspice.need(found, "vout", "case"), 0.8952701)
+
+    def test_log_aborted(self):
+        print("model: an aborted analysis fails", flush=True)
+        with self.assertRaisesRegex(ngspice.SimulationError, "aborted"):
+            ngspice.check_log("case", 0, (CASES / "run_aborted.log").read_text())
+
+    def test_log_exit_code(self):
+        print("model: a non-zero exit fails", flush=True)
+        with self.assertRaisesRegex(ngspice.SimulationError, "code 1"):
+            ngspice.check_log("case", 1, (CASES / "run_good.log").read_text())
+
+    def test_log_garbled(self):
+        print("model: garbled and missing figures fail", flush=True)
+        found = ngspice.figures((CASES / "run_garbled.log").read_text())
+        with self.assertRaisesRegex(ngspice.SimulationError, "not a number"):
+            ngspice.need(found, "beta", "case")
+        with self.assertRaisesRegex(ngspice.SimulationError, "not a finite number"):
+            ngspice.need(found, "tap", "case")
+        with self.assertRaisesRegex(ngspice.SimulationError, "printed no r_div"):
+            ngspice.need(found, "r_div", "case")
+
+
+class Command(unittest.TestCase):
+
+    def test_outside_signoff(self):
+        print("model: the bench refuses to run without the corner's files", flush=True)
+        environment = {key: value for key, value in os.environ.items()
+                       if not key.startswith("SIGNOFF_")}
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, text=True,
+                                    capture_output=True, env={**environment, "TMPDIR": folder})
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("is not set", result.stderr)
+        self.assertNotIn("err_mv", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
