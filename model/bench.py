@@ -17,9 +17,9 @@ def environment(name):
     return value
 
 
-def transistors(corner, vdd, iload):
+def transistors(corner, vdd, iload, tag="macro"):
     """The whole macro in the regulation bench's transient, every analog block as transistors."""
-    _, found = corner.run("reg.sp", "macro", vdd=vdd, iload=iload)
+    _, found = corner.run("reg.sp", tag, vdd=vdd, iload=iload)
     return {name: ngspice.need(found, name, "reg.sp")
             for name in ("vout", "vout_before_en", "pg_ratio")}
 

@@ -27,8 +27,8 @@ class Corner:
     netlist: str
     folder: Path
 
-    def run(self, deck, tag, **params):
-        return ngspice.run(deck, self.header, self.netlist, params, self.folder / tag)
+    def run(self, deck, tag, control=(), **params):
+        return ngspice.run(deck, self.header, self.netlist, params, self.folder / tag, control)
 
 
 def divider(corner, vout):

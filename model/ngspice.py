@@ -31,11 +31,12 @@ def number(text, what):
     return value
 
 
-def compose(deck, header, netlist, params, folder):
+def compose(deck, header, netlist, params, folder, control=()):
     """Write a run copy of a committed deck on the corner's header and cells.
 
     The leaf blocks come from the cells netlist, so the deck's block includes are replaced by the
-    macro wrappers alone, and every other include is made absolute."""
+    macro wrappers alone, and every other include is made absolute. Lines in control go at the
+    end of the deck's control section."""
     source = BENCH / deck
     lines = source.read_text().splitlines()
     body = []
@@ -49,6 +50,8 @@ def compose(deck, header, netlist, params, folder):
                 body.append(f".include {(BENCH / name).resolve()}")
         elif words and words[0].lower() == ".end":
             continue
+        elif words and words[0].lower() == ".endc":
+            body += list(control) + [line]
         else:
             body.append(line)
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -60,11 +63,11 @@ def compose(deck, header, netlist, params, folder):
     return path
 
 
-def run(deck, header, netlist, params, folder, minutes=10):
+def run(deck, header, netlist, params, folder, control=(), minutes=10):
     """Run a deck in its own folder and return the figures that its log prints."""
     folder = Path(folder) / Path(deck).stem
     folder.mkdir(parents=True, exist_ok=True)
-    path = compose(deck, header, netlist, params, folder)
+    path = compose(deck, header, netlist, params, folder, control)
     log = folder / "run.log"
     print(f"model: running {deck}", flush=True)
     try:
