@@ -1,7 +1,7 @@
 * Kreslo model bench, error amplifier
 
 .include tb.inc
-.param vdd=1.08 gate=0.55 isense=6u pgtap=0.873 step=0.05 supply_step=10m
+.param vdd=1.08 gate=0.55 isense=6u leakage=0 pgtap=0.873 step=0.05 supply_step=10m
 .csparam isense_level={isense}
 .csparam isense_step={step}
 .csparam vdd_level={vdd}
@@ -25,9 +25,12 @@ RR vr vref 1k
 VFB fb 0 0.75
 VPT pgtap 0 {pgtap}
 
-* open output, sense current fed in
+* open output, sense current and the pass block's leakage into GATE fed in
+* The leakage reaches 8 nA at ff, 105 C, and the amplifier must sink it, which moves the offset
+* by 0.2 mV at 2 mA and 0.4 mV at 50 uA.
 XOPEN vdd vref fb pgtap gate isns ea_fixture
 ISN 0 isns {isense}
+ILK 0 gate {leakage}
 
 * output held at the operating gate voltage, for the transconductance
 VSH vsh 0 {vdd}

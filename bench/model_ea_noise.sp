@@ -1,7 +1,7 @@
 * Kreslo model bench, error amplifier noise
 
 .include tb.inc
-.param vdd=1.08 fb=0.75 isense=6u pgtap=0.873
+.param vdd=1.08 fb=0.75 isense=6u leakage=0 pgtap=0.873
 
 * supply through 1 ohm, reference through 1 kOhm, taps forced
 VS vs 0 {vdd}
@@ -19,6 +19,7 @@ XEA vdd 0 en clamp_n pg ib_ea vref fb gate isns ldo_ea
 XPG vdd 0 en ib_pg vref pgtap pg ldo_pg
 XPGL pgbuf pg vdd 0 sg13g2_buf_2
 ISN 0 isns {isense}
+ILK 0 gate {leakage}
 
 .control
 set wr_singlescale

@@ -23,13 +23,13 @@ XSD isns_d isns_d 0 0 sg13_lv_nmos w=1u l=4u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vo) i(vsn) v(vdd)
+save i(vo) i(vsn) v(vdd) i(vg)
 
 * gate sweeps at the output and a step either side of it
 let vout_low = vout_level - vout_step
 let vout_high = vout_level + vout_step
 dc vg 0 1.4 0.5m
-wrdata pass_mid.txt i(vo) i(vsn) v(vdd)
+wrdata pass_mid.txt i(vo) i(vsn) v(vdd) i(vg)
 alter vo dc = $&vout_low
 dc vg 0 1.4 0.5m
 wrdata pass_low.txt i(vo) i(vsn) v(vdd)

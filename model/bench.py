@@ -53,6 +53,7 @@ def main():
         "adaptive_loop": ldo.adaptive_loop_gain(p),
         "gm_ea_us": p.gm_ea * 1e6,
         "gate_v": op["gate"],
+        "gate_leakage_na": op["gate_leakage"] * 1e9,
         "isense_ua": op["isense"] * 1e6,
         "gm_pass_ms": p.gm_pass * 1e3,
         "gds_pass_ms": p.gds_pass * 1e3,

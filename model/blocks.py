@@ -45,7 +45,7 @@ def pass_array(corner, tag, vdd, vout, currents):
     """Gate voltage, gm, gds and sense current where the pass carries each of the currents."""
     folder, _ = corner.run("model_pass.sp", tag, vdd=vdd, vout=vout, step=OUTPUT_STEP)
     columns = ["v-sweep", "i(vo)", "i(vsn)", "v(vdd)"]
-    middle = ngspice.table(folder / "pass_mid.txt", columns)
+    middle = ngspice.table(folder / "pass_mid.txt", columns + ["i(vg)"])
     low = ngspice.table(folder / "pass_low.txt", columns)
     high = ngspice.table(folder / "pass_high.txt", columns)
     gate = np.array(middle["v-sweep"])
@@ -63,6 +63,7 @@ def pass_array(corner, tag, vdd, vout, currents):
             "isense": value_at(gate, middle["i(vsn)"], gate_op, what),
             "gm_sense": -slope_at(gate, middle["i(vsn)"], gate_op, window, what),
             "vdd_pin": value_at(gate, middle["v(vdd)"], gate_op, what),
+            "gate_leakage": value_at(gate, middle["i(vg)"], gate_op, what),
         })
     return points
 
@@ -75,10 +76,11 @@ def pass_capacitance(corner, tag, vdd, vout, gate):
     return {"c_gate": total - miller, "c_miller": miller, "c_out": out - miller}
 
 
-def amplifier(corner, tag, vdd, gate, isense, pgtap):
-    """Offset, gain and the two side gains at the gate voltage that the pass needs."""
+def amplifier(corner, tag, vdd, gate, isense, pgtap, leakage):
+    """Offset, gain and the two side gains at the gate voltage that the pass needs, with the sense
+    current and the pass block's leakage into GATE fed in."""
     folder, _ = corner.run("model_ea.sp", tag, vdd=vdd, gate=gate, isense=isense, pgtap=pgtap,
-                           step=SENSE_STEP, supply_step=SUPPLY_STEP)
+                           leakage=leakage, step=SENSE_STEP, supply_step=SUPPLY_STEP)
     probes = ["v(xopen.xea.diode)", "v(xopen.xea.tail)", "v(vref)", "v(xopen.xea.vrefi)"]
     middle = ngspice.table(folder / "ea_mid.txt", ["v-sweep", "v(gate)", "i(vgh)"] + probes)
     sides = {name: ngspice.table(folder / f"ea_{name}.txt", ["v-sweep", "v(gate)"])
@@ -106,9 +108,9 @@ def amplifier(corner, tag, vdd, gate, isense, pgtap):
     }
 
 
-def amplifier_noise(corner, tag, vdd, feedback, isense, pgtap):
+def amplifier_noise(corner, tag, vdd, feedback, isense, pgtap, leakage):
     folder, _ = corner.run("model_ea_noise.sp", tag, vdd=vdd, fb=feedback, isense=isense,
-                           pgtap=pgtap)
+                           pgtap=pgtap, leakage=leakage)
     noise = ngspice.table(folder / "ea_noise.txt", ["frequency", "inoise_spectrum"])
     return np.array(noise["frequency"]), np.array(noise["inoise_spectrum"])
 
@@ -122,13 +124,15 @@ def operating_point(corner, vdd, iload, div, tag="op", noise=True):
     current = iload + vout / div["r_div"]
     pas = pass_array(corner, f"{tag}_pass", vdd, vout, [current])[0]
     pgtap = div["tap"] * vout
-    ea = amplifier(corner, f"{tag}_ea", pas["vdd_pin"], pas["gate"], pas["isense"], pgtap)
+    ea = amplifier(corner, f"{tag}_ea", pas["vdd_pin"], pas["gate"], pas["isense"], pgtap,
+                   pas["gate_leakage"])
     caps = {"c_gate": np.nan, "c_miller": np.nan, "c_out": np.nan}
     frequency, noise_ea = div["frequency"], np.full(len(div["frequency"]), np.nan)
     if noise:
         caps = pass_capacitance(corner, f"{tag}_pass_ac", vdd, vout, pas["gate"])
         frequency, noise_ea = amplifier_noise(corner, f"{tag}_ea_noise", pas["vdd_pin"],
-                                              ea["feedback"], pas["isense"], pgtap)
+                                              ea["feedback"], pas["isense"], pgtap,
+                                              pas["gate_leakage"])
         if len(frequency) != len(div["frequency"]) or \
                 np.any(np.abs(frequency / div["frequency"] - 1) > 1e-6):
             raise ngspice.SimulationError("the amplifier and divider noise runs differ in frequency")

@@ -45,7 +45,8 @@ def regulation(corner, div):
         tag = f"pass_{vdd:.2f}"
         for load, pas in zip(loads, blocks.pass_array(corner, tag, vdd, vout, currents)):
             tag = f"ea_{vdd:.2f}_{load * 1e6:.0f}u"
-            ea = blocks.amplifier(corner, tag, pas["vdd_pin"], pas["gate"], pas["isense"], pgtap)
+            ea = blocks.amplifier(corner, tag, pas["vdd_pin"], pas["gate"], pas["isense"], pgtap,
+                                  pas["gate_leakage"])
             p = ldo.Parameters(beta=div["beta"], r_div=div["r_div"], vos=ea["vos"],
                                a_ea=ea["a_ea"], gm_ea=ea["gm_ea"], r_sense=ea["r_sense"],
                                a_supply=ea["a_supply"], gm_pass=pas["gm_pass"],
