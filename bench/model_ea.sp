@@ -26,8 +26,8 @@ VFB fb 0 0.75
 VPT pgtap 0 {pgtap}
 
 * open output, sense current and the pass block's leakage into GATE fed in
-* The leakage reaches 8 nA at ff, 105 C, and the amplifier must sink it, which moves the offset
-* by 0.2 mV at 2 mA and 0.4 mV at 50 uA.
+* The leakage reaches 8 nA at ff, 105 C, and the amplifier must sink it. Without it the model read
+* VOUT 0.2 mV high at 2 mA and 0.5 mV high at 50 uA there.
 XOPEN vdd vref fb pgtap gate isns ea_fixture
 ISN 0 isns {isense}
 ILK 0 gate {leakage}
