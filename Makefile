@@ -13,6 +13,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
+include mk/model.mk
 
 .PHONY: all build generated layout lef lef-test rules rules-test flow flow-test png plots sim test crossings clean
 
@@ -73,7 +74,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build rules-test flow-test lef-test rules
+test: build model-test rules-test flow-test lef-test rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
