@@ -42,10 +42,13 @@ The macro is `kreslo_ldo` (VDD VSS VREF EN_BIAS CLAMP_N VOUT PG) in spice/kreslo
 
 ## Results
 
-The table is the spec/table.md of `signoff run signoff/kreslo.toml` on this revision. Every row
-simulates ldo_ea, ldo_pass and ldo_div from their extracted layouts (Magic, capacitance only) and
-ldo_bias and ldo_pg as schematics with their wire loads. signoff marks such a mixed run "on the
-schematic". Rows shown as not measured have no bench yet and stand in signoff/pending.
+The table is the spec/table.md of `signoff run signoff/kreslo.toml` in `make test` at revision
+e6b6e16, whose verdict is SIGNOFF PASS. Every analog row simulates ldo_ea, ldo_pass and ldo_div from
+their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with their
+wire loads. signoff marks such a mixed run "on the schematic". The model row compares the Python
+model (doc/model.md) with the transistors, and the sequencer's rows come from its testbenches and
+its OpenROAD flow. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and
+maximum.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,12 +66,12 @@ schematic". Rows shown as not measured have no bench yet and stand in signoff/pe
 | Power-down supply current | at most 5 | 4.1339 | uA | ff_hot | 4.1339 | 4.1339 | met on the schematic |
 | Supply rejection at 100 kHz | at least 25 | 25.052 | dB | ss_cold iload=5e-05 | 25.052 | 35.97 | met on the schematic (stretch) |
 | Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 114.05 | uV | ff_hot iload=5e-05 | 62.54 | 114.05 | missed on the schematic (stretch) |
-| Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 |  | mV |  |  |  | not measured |
-| Sequencer: failures of the self-checking bench against its reference model | at most 0 |  |  |  |  |  | not measured |
-| Sequencer: unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer layout: violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 | 0.0020756 | mV | ss_cold iload=0.002 vdd=1.08 | 0.00050297 | 0.0020756 | met on the schematic |
+| Sequencer: failures of the self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer: unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 14.776 | ns | tt | 14.776 | 14.776 | met |
+| Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0704 | ns | tt | 0.0704 | 0.0704 | met |
+| Sequencer layout: violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89461 | V | ss_cold iload=0.002 vdd=1.08 | 0.89461 | 0.90073 | met on the schematic |
 | Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.89333 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.89333 | 0.89333 | met on the schematic |
 | Power-good above 90 % of VDD at 2 mA and 1.08 V with slow devices at 105 C | at least 0.9 | 1 |  | ss_cold iload=0.002 temp=105 vdd=1.08 | 1 | 1 | met on the schematic |
@@ -148,6 +151,15 @@ boundary, even one that the GDS does not draw, as here. Its boundary pins are cu
 the metal at the edge, so that a 2.53 by 0.6 um pin came out 0.6 um long, and the notes advise
 against them for IP. This writer never cuts a pin.
 
+## Model
+
+model/ holds a Python model of the regulator's static error, line and load regulation and output
+noise. Its parameters come from block benches (bench/model_*.sp) run at the same corner through
+signoff, with the drawn blocks extracted. The model bench then runs the whole macro at 1.08 V and
+2 mA and prints the difference on VOUT as model.err_mv. It is at most 0.0021 mV over the three
+corners in the run of the results table. `make model-records` runs the model over line, load and
+noise at the three corners outside CI and writes doc/model.md with its plots.
+
 ## Sequencer
 
 The seq bench (tb/seq_bench.sh) runs two Icarus testbenches, each on the RTL and on the sequencer's
@@ -179,7 +191,8 @@ script by hand.
 | Worst hold slack | 0.070 ns | fast, removal of the internal reset at pg_sync[1] |
 | Violations after detailed routing | 0 | |
 
-The flow takes about 70 s on 2 cores.
+The figures come from the same `make test` run as the results table, in which the flow took
+about 70 s on 2 cores.
 
 ## Use
 
@@ -191,6 +204,8 @@ The flow takes about 70 s on 2 cores.
 | `make lef` | Writes the LEF abstract of each drawn block into build/lef with layout/kreslo_lef.py (part of `make build`) |
 | `make lef-test` | Runs the LEF writer's tests (part of `make test`) |
 | `make flow-test` | Tests the flow script's report parsing (part of `make test`) |
+| `make model-test` | Tests the model's arithmetic and parsing (part of `make test`) |
+| `make model-records` | Runs the model over line, load and noise at the three corners and writes doc/model.md and its plots, outside CI |
 | `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
 | `make png` | Renders the layout pictures in doc/ from the GDS |
 | `make plots` | Simulates the reg, loop, step and wakeup benches at the three corners and writes the datasheet's plots in doc/ with doc/plots.py |
@@ -198,7 +213,7 @@ The flow takes about 70 s on 2 cores.
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow in `$FLOW_HOME`, KLayout (with its Python module in
-`$PYTHON_EXE`), Magic, Netgen, Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
+`$PYTHON_EXE`), Magic, Netgen, Python 3 with NumPy (and matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
 figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI
 prints, with the reason for each item.
@@ -209,11 +224,13 @@ prints, with the reason for each item.
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the macro wrappers |
 | rtl/ | The wake-up sequencer in SystemVerilog |
-| bench/ | ngspice testbenches, one a figure group |
+| bench/ | ngspice testbenches, one a figure group, and the model's block benches (model_*.sp) |
+| model/ | The Python model of the regulator, its command bench, records and plots |
 | tb/ | The sequencer's testbenches, its reference model and the script of the seq bench |
 | flow/ | The sequencer's OpenROAD flow script, configuration, constraints and timing report |
-| scripts/, mk/ | The sequencer's synthesis and netlisting |
+| scripts/, mk/ | The sequencer's synthesis and netlisting, and the model's make targets |
+| sweeps/ | Configurations for runs outside CI (the crossings and the model's records) |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
 | layout/ | The layout script of the drawn blocks, the rule measurement, the LEF abstract writer with its port tables (layout/ports), and the picture renderer |
-| doc/ | The design review, the design failures, the crossings and the layout pictures |
-| tests/ | Planted faults, the tests of the rule measurement, the LEF writer and the flow script's parsing, and their cases (tests/cases) |
+| doc/ | The datasheet and its plots with their generator, the model's records, the design review, the design failures, the crossings and the layout pictures |
+| tests/ | Planted faults, the tests of the model, the rule measurement, the LEF writer and the flow script's parsing, and their cases (tests/cases) |

@@ -69,9 +69,8 @@ devices and high resistance and capacitance, 1.08 V, -40 C) and ff_hot (fast dev
 resistance and capacitance, 1.32 V, 105 C). Typical is the tt corner. Where a row sweeps the supply,
 every corner is also run at 1.08, 1.2 and 1.32 V. ldo_ea, ldo_pass and ldo_div are simulated from
 their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with
-estimated wire loads. The figures come from `signoff run signoff/kreslo.toml` in the CI run of
-revision f6ec374, unless the last column names another run. The circuits and the measures of these
-benches have not changed since that revision.
+estimated wire loads. The figures come from `signoff run signoff/kreslo.toml` in `make test` at
+revision e6b6e16, unless the last column names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -111,8 +110,19 @@ same benches on the same circuits. The ground current, power-down current and dr
 specified at one corner each, so they have a single figure.
 
 The regulator's behaviour over the whole range of line and load, and its noise spectrum, are
-given by the Python model (model.md), whose agreement with the transistors is checked at every
-corner by the model bench.
+given by the Python model ([model.md](model.md)). At 1.08 V and 2 mA it agrees with the
+transistors on the output voltage within 0.002 mV at every corner (model bench in the same run,
+limit 5 mV).
+The two curves below are from the model (`make model-records`), with the transistors' figures as
+circles.
+
+![Line regulation, model](model_line.png)
+
+*Output voltage against supply at 50 uA and 2 mA, three corners (model).*
+
+![Load regulation, model](model_load.png)
+
+*Output voltage against load at 1.08, 1.2 and 1.32 V, three corners (model).*
 
 ![VOUT over line and load](plot_vout.png)
 
@@ -163,7 +173,7 @@ on their own (`signoff run signoff/CELL.toml`). ldo_bias and ldo_pg are not draw
 sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`) at 30 % core
 utilisation, with 2901 um2 of standard cells, no violation left after detailed routing, and a worst
 slack of 14.78 ns for setup and 0.070 ns for hold over the slow and fast corners with a 5 % derate
-(flow bench, `signoff sim signoff/kreslo.toml flow` at revision c16a4c6).
+(flow bench in the same run as the electrical table).
 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
