@@ -200,5 +200,6 @@ either drops 2 mV at 2 mA.
 
 ## Plots
 
-The plots in this datasheet are written by `make plots` (doc/plots.py) from the reg, loop, step and
-wakeup benches at the three corners. The layout pictures are written by `make png`.
+The plots in this datasheet are generated files. `make plots` (doc/plots.py) writes the curves of
+the reg, loop, step and wakeup benches at the three corners, `make model-records` (model/plots.py)
+writes the model's line and load regulation, and `make png` writes the layout pictures.
