@@ -69,20 +69,20 @@ devices and high resistance and capacitance, 1.08 V, -40 C) and ff_hot (fast dev
 resistance and capacitance, 1.32 V, 105 C). Typical is the tt corner. Where a row sweeps the supply,
 every corner is also run at 1.08, 1.2 and 1.32 V. ldo_ea, ldo_pass and ldo_div are simulated from
 their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with
-estimated wire loads. The figures come from `signoff run signoff/kreslo.toml` in `make test` at
+estimated wire loads, and "extracted" in the last column means this mix. The figures come from `signoff run signoff/kreslo.toml` in `make test` at
 revision e6b6e16, unless the last column names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Output voltage | 50 uA, VDD 1.08 to 1.32 V | 0.8981 | 0.8996 | 0.9007 | V | 0.873 to 0.927 | extracted |
 | Output voltage | 2 mA, VDD 1.08 to 1.32 V | 0.8946 | 0.8963 | 0.8972 | V | 0.873 to 0.927 | extracted |
-| Output voltage | 2 mA, 1.08 V, slow devices, 105 C | | 0.8933 | | V | 0.873 to 0.927 | extracted |
+| Output voltage | 2 mA, 1.08 V, slow devices, 105 C | 0.8933 | | | V | 0.873 to 0.927 | extracted |
 | Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA | 0.8932 | 0.8981 (mean) | 0.9042 | V | 0.865 to 0.935 | extracted |
 | Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 2 mA | 0.8895 | 0.8947 (mean) | 0.9007 | V | 0.865 to 0.935 | extracted |
 | Output sigma, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA and 2 mA | 2.56 | | 2.67 | mV | at most 10 | extracted |
 | Line regulation | 1.08 to 1.32 V, 2 mA | 1.5 | 1.6 | 1.8 | mV | | extracted |
 | Load regulation | 50 uA to 2 mA, 1.2 V | 2.7 | 3.2 | 4.0 | mV | | extracted |
-| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V | | 100.8 | | mV | at most 150 | extracted |
+| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V | | | 100.8 | mV | at most 150 | extracted |
 | Phase margin | 50 uA | 65.2 | 67.3 | 69.5 | deg | at least 45 | extracted |
 | Phase margin | 2 mA | 63.5 | 66.1 | 68.4 | deg | at least 45 | extracted |
 | Unity-gain frequency | 50 uA | 1.76 | 1.87 | 2.01 | MHz | | extracted, make plots |
@@ -100,20 +100,20 @@ revision e6b6e16, unless the last column names another run.
 | Output noise, 10 Hz to 1 MHz | 50 uA, estimate from .noise | 86.3 | 99.0 | 114.1 | uVrms | at most 60 (stretch, missed) | extracted |
 | Output noise, 10 Hz to 1 MHz | 2 mA, estimate from .noise | 62.5 | 73.0 | 87.0 | uVrms | at most 60 (stretch, missed) | extracted |
 | Wake-up, en to READY with VOUT within 2 % | 2 mA | 2.90 | 3.32 | 4.12 | us | at most 5 | extracted, with the sequencer's RTL |
-| Bias start-up to within 5 % | | 0.05 | 0.05 | 0.34 | us | at most 1.28 | schematic (ldo_bias) |
+| Bias start-up to within 5 % | | 0.05 | 0.05 | 0.34 | us | at most 1.28 | extracted |
 | Output from READY on, through wake-up | 50 uA and 2 mA | 0.8931 | | 0.9013 | V | 0.882 to 0.918 | extracted, with the sequencer's RTL |
 | Peak output after clamp release | 50 uA and 2 mA | | | 0.9013 | V | at most 0.927 | extracted, with the sequencer's RTL |
 
 Line and load regulation are differences of the output voltage rows above. The rows marked
 "make plots" were read from the bench output of `make plots` at revision 864acda, which runs the
-same benches on the same circuits. The ground current, power-down current and dropout rows are
-specified at one corner each, so they have a single figure.
+same benches on the same circuits. The ground current, power-down current, dropout and slow-hot rows are
+specified at one corner each, so they have a single figure, given as the worst case where the
+corner is an extreme.
 
 The regulator's behaviour over the whole range of line and load, and its noise spectrum, are
 given by the Python model ([model.md](model.md)). At 1.08 V and 2 mA it agrees with the
 transistors on the output voltage within 0.002 mV at every corner (model bench in the same run,
-limit 5 mV).
-The two curves below are from the model (`make model-records`), with the transistors' figures as
+limit 5 mV). The two curves below are from the model (`make model-records`), with the transistors' figures as
 circles.
 
 ![Line regulation, model](model_line.png)
