@@ -150,3 +150,15 @@ each pin by the kit's spacing and along the shortest strip from the pin to a cle
 ISNS of ldo_ea end 0.145 um short of their own Metal2 tracks, so their metal inside the strip is
 written as part of the pin instead of as OBS. Cover narrower than the layer's minimum width, left
 between openings and the edge (10 nm slivers on Metal1 of ldo_ea), is removed.
+
+## The model's static equation counted the loop gain twice
+The model first wrote the output as (VREF + Vos)/beta times T/(1 + T), with Vos taken as the
+amplifier's offset at the gate voltage that the pass needs. That offset already contains the
+finite-gain error, so the form read 3.7 to 4.7 mV below the transistors at 1.08 V and 2 mA (worked
+from the fitted parameters of the model bench). The model now writes VOUT = (VREF + Vos
+T/(1 + T))/beta, which moves the gate only from that operating point.
+
+## The model read high at ff_hot
+At ff_hot the pass block leaks 6 to 8 nA into GATE, which the amplifier must sink. Without it the
+model read 0.21 mV high at 2 mA and 0.51 mV high at 50 uA. The pass bench now measures that current
+and the amplifier bench feeds it into GATE, and the error is under 0.01 mV.
