@@ -7,7 +7,7 @@ power-down and raises READY once the output is good.
 
 The regulator is a PMOS pass device driven by a five-transistor NMOS-input error amplifier with
 Miller compensation. The amplifier is biased adaptively: a sense finger of 1/400 of the pass's
-width copies the pass current (1/316 of it at 2 mA and 1.08 V, where the pass has only 0.18 V
+width copies the pass current (1/310 to 1/320 of it at 2 mA and 1.08 V, where the pass has only 0.18 V
 across it), and the copy is mirrored into the amplifier's tail, so the loop's unity-gain frequency rises with the load and follows the
 output pole. The loop is stable at 50 uA and fast at 2 mA with only 20 pF of on-chip capacitance on VOUT.
 
