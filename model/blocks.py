@@ -115,30 +115,35 @@ def amplifier_noise(corner, tag, vdd, feedback, isense, pgtap, leakage):
     return np.array(noise["frequency"]), np.array(noise["inoise_spectrum"])
 
 
-def operating_point(corner, vdd, iload, div, tag="op", noise=True):
-    """Every parameter of the model at one supply and load, and the bench values behind them.
+def parameters(div, pas, ea, caps=None, frequency=None, noise_ea=None):
+    """The model's parameters from the divider, pass and amplifier benches at one point.
 
-    Without noise, the capacitances and densities, which only the noise and the unity-gain
-    frequency use, are left out as NaN."""
+    Without the capacitance and noise benches, the capacitances and the amplifier's density, which
+    only the noise and the unity-gain frequency use, are left as NaN."""
+    if caps is None:
+        caps = {"c_gate": np.nan, "c_miller": np.nan, "c_out": np.nan}
+    if frequency is None:
+        frequency = div["frequency"]
+        noise_ea = np.full(len(frequency), np.nan)
+    return Parameters(beta=div["beta"], r_div=div["r_div"], vos=ea["vos"], a_ea=ea["a_ea"],
+                      gm_ea=ea["gm_ea"], r_sense=ea["r_sense"], a_supply=ea["a_supply"],
+                      gm_pass=pas["gm_pass"], gds_pass=pas["gds_pass"], gm_sense=pas["gm_sense"],
+                      frequency=frequency, noise_ea=noise_ea, noise_div=div["noise"], **caps)
+
+
+def operating_point(corner, vdd, iload, div, tag="op"):
+    """Every parameter of the model at one supply and load, and the bench values behind them."""
     vout = VREF / div["beta"]
     current = iload + vout / div["r_div"]
     pas = pass_array(corner, f"{tag}_pass", vdd, vout, [current])[0]
     pgtap = div["tap"] * vout
     ea = amplifier(corner, f"{tag}_ea", pas["vdd_pin"], pas["gate"], pas["isense"], pgtap,
                    pas["gate_leakage"])
-    caps = {"c_gate": np.nan, "c_miller": np.nan, "c_out": np.nan}
-    frequency, noise_ea = div["frequency"], np.full(len(div["frequency"]), np.nan)
-    if noise:
-        caps = pass_capacitance(corner, f"{tag}_pass_ac", vdd, vout, pas["gate"])
-        frequency, noise_ea = amplifier_noise(corner, f"{tag}_ea_noise", pas["vdd_pin"],
-                                              ea["feedback"], pas["isense"], pgtap,
-                                              pas["gate_leakage"])
-        if len(frequency) != len(div["frequency"]) or \
-                np.any(np.abs(frequency / div["frequency"] - 1) > 1e-6):
-            raise ngspice.SimulationError("the amplifier and divider noise runs differ in frequency")
-    parameters = Parameters(beta=div["beta"], r_div=div["r_div"], vos=ea["vos"], a_ea=ea["a_ea"],
-                            gm_ea=ea["gm_ea"], r_sense=ea["r_sense"], a_supply=ea["a_supply"],
-                            gm_pass=pas["gm_pass"], gds_pass=pas["gds_pass"],
-                            gm_sense=pas["gm_sense"], frequency=frequency, noise_ea=noise_ea,
-                            noise_div=div["noise"], **caps)
-    return parameters, {**pas, **ea, "vout_ideal": vout}
+    caps = pass_capacitance(corner, f"{tag}_pass_ac", vdd, vout, pas["gate"])
+    frequency, noise_ea = amplifier_noise(corner, f"{tag}_ea_noise", pas["vdd_pin"],
+                                          ea["feedback"], pas["isense"], pgtap,
+                                          pas["gate_leakage"])
+    if len(frequency) != len(div["frequency"]) or \
+            np.any(np.abs(frequency / div["frequency"] - 1) > 1e-6):
+        raise ngspice.SimulationError("the amplifier and divider noise runs differ in frequency")
+    return parameters(div, pas, ea, caps, frequency, noise_ea), {**pas, **ea, "vout_ideal": vout}

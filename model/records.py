@@ -47,12 +47,7 @@ def regulation(corner, div):
             tag = f"ea_{vdd:.2f}_{load * 1e6:.0f}u"
             ea = blocks.amplifier(corner, tag, pas["vdd_pin"], pas["gate"], pas["isense"], pgtap,
                                   pas["gate_leakage"])
-            p = ldo.Parameters(beta=div["beta"], r_div=div["r_div"], vos=ea["vos"],
-                               a_ea=ea["a_ea"], gm_ea=ea["gm_ea"], r_sense=ea["r_sense"],
-                               a_supply=ea["a_supply"], gm_pass=pas["gm_pass"],
-                               gds_pass=pas["gds_pass"], gm_sense=pas["gm_sense"],
-                               c_gate=np.nan, c_miller=np.nan, c_out=np.nan,
-                               frequency=div["frequency"], noise_ea=None, noise_div=div["noise"])
+            p = blocks.parameters(div, pas, ea)
             points.append({"vdd": vdd, "iload": load, "vout": ldo.output_voltage(p),
                            "line_reg": ldo.line_regulation(p), "load_reg": ldo.load_regulation(p),
                            "loop_gain_db": 20 * np.log10(ldo.loop_gain(p)), "vos": p.vos,
