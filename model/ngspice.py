@@ -75,9 +75,10 @@ def run(deck, header, netlist, params, folder, control=(), minutes=10):
                                 text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck}: ngspice did not finish in {minutes} minutes") from None
-    log.write_text(result.stdout + result.stderr)
-    check_log(deck, result.returncode, result.stdout + result.stderr)
-    return folder, figures(log.read_text())
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    check_log(deck, result.returncode, text)
+    return folder, figures(text)
 
 
 def check_log(deck, code, text):
