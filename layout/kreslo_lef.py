@@ -230,7 +230,13 @@ def channels(piece, boundary):
     return sorted(strips, key=lambda strip: strip[0])
 
 
-def open_pins(layout, top, metals, ports, boundary):
+def metal_regions(layout, top, metals):
+    """Each routing layer's drawn and pin metal, merged."""
+    return {metal.name: (region(layout, top, metal.number, 0) + region(layout, top, metal.number, PIN)).merged()
+            for metal in metals}
+
+
+def open_pins(layout, metals, ports, boundary, drawn):
     """Return the window that each layer opens around its pins, and add the pins' access strips.
 
     Each pin gets the shortest strip on its own layer from one of its rectangles to the cell's edge
@@ -240,7 +246,7 @@ def open_pins(layout, top, metals, ports, boundary):
     dbu = layout.dbu
     windows = {metal.name: db.Region() for metal in metals}
     for metal in metals:
-        metal_region = (region(layout, top, metal.number, 0) + region(layout, top, metal.number, PIN)).merged()
+        metal_region = drawn[metal.name]
         for port in ports.values():
             if metal.name not in port.shapes:
                 continue
@@ -270,11 +276,11 @@ def open_pins(layout, top, metals, ports, boundary):
     return windows
 
 
-def obstructions(layout, top, metals, ports, boundary, windows):
+def obstructions(layout, metals, ports, boundary, windows, drawn):
     """Cover the whole cell on every routing layer, less the pin windows, and keep all other metal covered."""
     blocked = {}
     for metal in metals:
-        metal_region = region(layout, top, metal.number, 0) + region(layout, top, metal.number, PIN)
+        metal_region = drawn[metal.name]
         pins = db.Region()
         for port in ports.values():
             pins += port.shapes.get(metal.name, db.Region())
@@ -331,8 +337,9 @@ def build(gds, name, ports_path, output, tech):
     layout, top = read_layout(gds, name)
     boundary = top.bbox()
     find_pins(layout, top, metals, ports)
-    windows = open_pins(layout, top, metals, ports, boundary)
-    blocked = obstructions(layout, top, metals, ports, boundary, windows)
+    drawn = metal_regions(layout, top, metals)
+    windows = open_pins(layout, metals, ports, boundary, drawn)
+    blocked = obstructions(layout, metals, ports, boundary, windows, drawn)
 
     folder = os.path.dirname(output) or "."
     os.makedirs(folder, exist_ok=True)
