@@ -1,4 +1,4 @@
-* Kreslo supply rejection at 100 kHz
+* Kreslo supply rejection, 1 kHz to 100 MHz
 
 .include macro.inc
 .include tb.inc
@@ -20,8 +20,26 @@ XPGL pgbuf pg vdd 0 sg13g2_buf_2
 VSET set 0 {iload}
 XLOAD vout 0 set tb_load
 
-.ac dec 20 1k 10meg
-.meas ac vout_op find v(vout) at=1k
-.meas ac gain_100k find vdb(vout) at=100k
-.meas ac psrr_db param='-gain_100k'
+.control
+save vout vdd
+op
+let vout_op = v(vout)
+print vout_op
+
+* Take the gain from the macro's own supply pin, so the 1 ohm source does not count as rejection.
+ac dec 40 1k 100meg
+let gain_db = db(v(vout)/v(vdd))
+meas ac gain_100k find gain_db at=100k
+meas ac gain_1meg find gain_db at=1meg
+meas ac gain_peak_low max gain_db from=1k to=20meg
+meas ac gain_peak_high max gain_db from=20meg to=100meg
+let psrr_db = -gain_100k
+let psrr_1meg_db = -gain_1meg
+let psrr_min_db = -gain_peak_low
+let psrr_min_high_db = -gain_peak_high
+print psrr_db psrr_1meg_db psrr_min_db psrr_min_high_db
+
+* curve for the datasheet
+wrdata psrr_curve.txt gain_db
+.endc
 .end

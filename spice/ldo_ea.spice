@@ -1,6 +1,6 @@
 * Kreslo error amplifier with adaptive tail
 
-.subckt ldo_ea VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS
+.subckt ldo_ea VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS CC
 
 * enable inverter
 XINP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -74,6 +74,17 @@ XRAMP VREFI RD VREF VREF sg13_lv_pmos w=0.5u l=4u
 XSNAP VREFI SNB VREF VREF sg13_lv_pmos w=2u l=0.13u
 XPRE VREFI SSR IB VSS sg13_lv_nmos w=0.5u l=0.13u
 XCSS VREFI VSS cap_cmim w=30u l=30u
+
+* current buffer
+XCGN PBC IB VSS VSS sg13_lv_nmos w=1u l=4u
+XCGD PBC PBC VDD VDD sg13_lv_pmos w=2u l=2u
+XCGP VCB PBC VDD VDD sg13_lv_pmos w=2u l=2u
+XCBD VCB VCB VSS VSS sg13_lv_nmos w=0.5u l=4u
+XCG GATE VCB CC VSS sg13_lv_nmos w=4u l=0.5u
+XCS CC IB VSS VSS sg13_lv_nmos w=1u l=4u
+XCD DIODE IB VSS VSS sg13_lv_nmos w=1u l=4u
+XOFFC CC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFFV VCB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * power-down, both tail mirrors off
 XOFFB IB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -1,6 +1,6 @@
 * Kreslo pass array, sense, clamp and Miller capacitor
 
-.subckt ldo_pass VDD VSS GATE CLAMP_N ISNS VOUT
+.subckt ldo_pass VDD VSS GATE CLAMP_N ISNS VOUT CC
 
 * pass array, 96 fingers of 5 um in two halves around the sense finger
 * Sized for 2 mA at the Vsg that the amplifier's gate floor leaves. At ss, -40 C the dropout point
@@ -17,6 +17,10 @@ XMC GATE CLAMP_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * Miller capacitor, 0.8 pF
 * It puts the light-load unity-gain frequency near 2 MHz, about a quarter of gm(pass)/C_L at 50 uA.
-XCC GATE VOUT cap_cmim w=23.1u l=23.1u
+XCC CC VOUT cap_cmim w=23.1u l=23.1u
+
+* gate snubber
+XRSN GATE SNB VSS rhigh w=0.5u l=15u
+XCSN SNB VDD cap_cmim w=25.8u l=25.8u
 
 .ends
