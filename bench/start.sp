@@ -26,8 +26,8 @@ VIPG ib_pg_src ib_pg 0
 * loads as they sit during the settle count, with the pass clamped
 VCL cls 0 0
 XCL clamp_n cls vdd 0 tb_ctl
-XEA vdd 0 en clamp_n pg ib_ea vref fb gate isns ldo_ea
-XPASS vdd 0 gate clamp_n isns vout ldo_pass
+XEA vdd 0 en clamp_n pg ib_ea vref fb gate isns cc ldo_ea
+XPASS vdd 0 gate clamp_n isns vout cc ldo_pass
 XDIV vout pgtap fb 0 ldo_div
 VSET set 0 2m
 XLOAD vout 0 set tb_load

@@ -7,18 +7,19 @@ XINP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XINN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair, FB on the diode side, common centroid in four fingers a side
-* L = 4u for gain. The pair sets the gate floor, TAIL + Vdsat(XM2), because a wider pair lowers its
-* Vgs and raises TAIL. At 2 mA, ss, -40 C: TAIL 0.228 V and GATE 0.583 V at VDD 1.2 V, XM2 in
-* saturation (Vds 0.356 V, Vdsat 0.183 V). At the dropout point (VDD 0.984 V) GATE is 0.343 V and
-* XM2 is in triode (Vds 0.137 V, Vdsat 0.198 V), with 0.640 V of Vsg left on the pass.
-XM1A DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM1B DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM1C DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM1D DIODE FB TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM2A GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM2B GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM2C GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
-XM2D GATE VREFI TAIL VSS sg13_lv_nmos w=0.75u l=4u
+* Each side is a split-length device: these 1.5u/2u fingers, then XCG1 or XCG on top with its gate
+* on VREFI on both sides. The bottom fingers sit near the triode edge and the top device
+* sets CC, a low-impedance node that takes Cc's current without the headroom of a real cascode:
+* the stack needs about the Vdsat of one 2 x 2u device. 1.5 um fingers keep the pair's Vgs high
+* enough that TAIL leaves room for the stack at 2 mA, 1.08 V, ss, -40 C (GATE 0.45 V there).
+XM1A DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM1B DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM1C DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM1D DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM2A CC VREFI TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM2B CC VREFI TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM2C CC VREFI TAIL VSS sg13_lv_nmos w=1.5u l=2u
+XM2D CC VREFI TAIL VSS sg13_lv_nmos w=1.5u l=2u
 
 * mirror load, common centroid like the pair
 * Long L for a low systematic offset, 8 um fingers because the model is off for much wider ones.
@@ -32,21 +33,33 @@ XM4B GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM4C GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM4D GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 
-* fixed tail, half of IB
-* A small fixed tail keeps the light-load bandwidth low, so the adaptive part sets the full-load bandwidth.
+* fixed tail, IB
+* It sets the light-load bandwidth (about 2 MHz), which must stay a third of the full-load one.
 XMB1 IB IB VSS VSS sg13_lv_nmos w=1u l=4u
 XMB2 IB IB VSS VSS sg13_lv_nmos w=1u l=4u
-XMT TAIL IB VSS VSS sg13_lv_nmos w=1u l=4u
+XMT TAIL IB VSS VSS sg13_lv_nmos w=2u l=4u
 
-* adaptive tail, k = 3 copies of the sense diode
-XMS ISNS ISNS VSS VSS sg13_lv_nmos w=1u l=4u
-XMA1 TAIL ISNS CAP VSS sg13_lv_nmos w=1u l=4u
-XMA2 TAIL ISNS CAP VSS sg13_lv_nmos w=1u l=4u
-XMA3 TAIL ISNS CAP VSS sg13_lv_nmos w=1u l=4u
+* adaptive tail, k = 8 copies of the sense diode
+* 8u/4u units, so that each copy carries within 5 % of the sense current at 2 mA (6.6 uA) with TAIL
+* at 0.18 V at ss, -40 C, 1.08 V, and within 2 % at ff, 105 C. XMSD gives the sense diode
+* the source degeneration that XMCAP gives the copies, one eighth of it, so k holds while XMCAP
+* drops tens of mV.
+XMS ISNS ISNS SD VSS sg13_lv_nmos w=8u l=4u
+XMSD SD IB VSS VSS sg13_lv_nmos w=6.4u l=2u
+XMA1 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA2 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA3 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA4 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA5 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA6 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA7 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
+XMA8 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
 
-* adaptive cap, 12 x IB
-* Without it a fully-on pass at start-up feeds the tail more than the mirror can carry, and GATE latches low.
-XMCAP CAP IB VSS VSS sg13_lv_nmos w=24u l=4u ng=3
+* adaptive cap, 8 fingers of XMSD, about 51 x IB
+* Without it a fully-on pass at start-up feeds the tail more than the mirror can carry, and GATE
+* latches low. It sits at twice the adaptive current of 2 mA at ss, -40 C, so in regulation it is
+* a small degeneration that XMSD copies, and a limit only at start-up.
+XMCAP CAP IB VSS VSS sg13_lv_nmos w=51.2u l=2u ng=8
 
 * soft start
 * XM2 sees VREFI, which ramps from the IB diode voltage to VREF on IB/4 from clamp release and snaps
@@ -75,18 +88,19 @@ XSNAP VREFI SNB VREF VREF sg13_lv_pmos w=2u l=0.13u
 XPRE VREFI SSR IB VSS sg13_lv_nmos w=0.5u l=0.13u
 XCSS VREFI VSS cap_cmim w=30u l=30u
 
-* current buffer
-XCGN PBC IB VSS VSS sg13_lv_nmos w=1u l=4u
-XCGD PBC PBC VDD VDD sg13_lv_pmos w=2u l=2u
-XCGP VCB PBC VDD VDD sg13_lv_pmos w=2u l=2u
-XCBD VCB VCB VSS VSS sg13_lv_nmos w=0.5u l=4u
-XCG GATE VCB CC VSS sg13_lv_nmos w=4u l=0.5u
-XCS CC IB VSS VSS sg13_lv_nmos w=1u l=4u
-XCD DIODE IB VSS VSS sg13_lv_nmos w=1u l=4u
+* current buffer, the top halves of the split-length pair
+* Cc from VOUT enters CC, the source of XCG, and reaches GATE through it. GATE is tied to VOUT
+* through no capacitor, so above the loop's bandwidth the gate follows VDD through the mirror and
+* the pass's Vsg stays put. XCG carries half the tail, so its gm and the local loop that it closes
+* through the pass and Cc grow with the load. XCG1 matches it on the diode side, so both bottom
+* halves see the same Vds and the systematic offset stays under 1 mV.
+XCG1 DIODE VREFI DX VSS sg13_lv_nmos w=12u l=2u ng=2
+XCG GATE VREFI CC VSS sg13_lv_nmos w=12u l=2u ng=2
 XOFFC CC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XOFFV VCB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFFD DX ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFFE SD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* power-down, both tail mirrors off
+* power-down, both tail mirrors off, and the buffer's and the sense diode's inner nodes held at 0 V
 XOFFB IB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XOFFS ISNS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends

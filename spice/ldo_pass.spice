@@ -1,4 +1,4 @@
-* Kreslo pass array, sense, clamp and Miller capacitor
+* Kreslo pass array, sense, clamp, compensation capacitor and gate snubber
 
 .subckt ldo_pass VDD VSS GATE CLAMP_N ISNS VOUT CC
 
@@ -15,12 +15,14 @@ XMS ISNS GATE VDD VDD sg13_lv_pmos w=1.2u l=0.15u
 * gate clamp, holds GATE at VDD against the amplifier while CLAMP_N is low
 XMC GATE CLAMP_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* Miller capacitor, 0.8 pF
-* It puts the light-load unity-gain frequency near 2 MHz, about a quarter of gm(pass)/C_L at 50 uA.
-XCC CC VOUT cap_cmim w=23.1u l=23.1u
+* compensation capacitor, about 1.9 pF, from VOUT into the amplifier's current buffer (CC)
+* It sets the loop's bandwidth as gm(pair)/Cc: about 2 MHz at 50 uA and 7 to 10 MHz at 2 mA.
+XCC CC VOUT cap_cmim w=35u l=35u
 
-* gate snubber
-XRSN GATE SNB VSS rhigh w=0.5u l=15u
-XCSN SNB VDD cap_cmim w=25.8u l=25.8u
+* gate snubber, about 16 kOhm and 2.6 pF to VDD
+* It damps the local loop that Cc closes through the buffer and the pass, which peaks near 14 MHz
+* at 50 uA without it. A larger capacitor damps it more but slows the gate in a load step.
+XRSN GATE SNB VSS rhigh w=0.5u l=6u
+XCSN SNB VDD cap_cmim w=42u l=42u
 
 .ends
