@@ -15,7 +15,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 include mk/seq.mk
 include mk/model.mk
 
-.PHONY: all build generated layout lef lef-test rules rules-test flow flow-test png plots sim test crossings clean
+.PHONY: all build generated layout lef lef-test rules rules-test flow flow-test png plots sim test crossings noise-split noise-split-test clean
 
 all: sim
 
@@ -61,7 +61,7 @@ png: layout
 	$(PYTHON_EXE) layout/render.py $(KLAYOUT_TECH)/sg13g2.lyp $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
 
 # Simulate the datasheet's curves at the three corners and plot them
-PLOT_BENCHES := reg loop step wakeup
+PLOT_BENCHES := reg loop step wakeup psrr
 PLOT_JOBS ?= 4
 
 plots: build
@@ -74,7 +74,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build model-test rules-test flow-test lef-test rules
+test: build model-test rules-test flow-test lef-test noise-split-test rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -89,5 +89,17 @@ clean:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs,tt_hot_high
 
 crossings: build
-	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start wakeup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim sweeps/crossings.toml reg loop step start wakeup psrr --corner $(CROSSINGS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# Split the output noise by device group at the three corners and both loads (outside CI)
+# It runs on the schematics, because the groups are found by the schematic's instance names.
+NOISE_RUN := build/noise-split
+
+noise-split: build
+	$(SIGNOFF) sim sweeps/noise.toml noise_split --corner tt,ss_cold,ff_hot --at iload=50e-6,2e-3 --schematic --samples 0 -j 2 --out $(NOISE_RUN)
+	python3 scripts/noise_split.py $(NOISE_RUN)/spec/noise_split/*/noise_split.txt
+
+# Test the noise split's parsing and grouping
+noise-split-test:
+	$(PYTHON_EXE) -m unittest -v tests.test_noise_split

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # Datasheet plots
 #
-# Generates doc/plot_vout.png, plot_loop.png, plot_step.png and plot_wakeup.png from the output of
-# `make plots` (signoff sim of reg, loop, step and wakeup at tt, ss_cold and ff_hot). The PNGs are
-# generated files: edit this script, not the pictures.
+# Generates doc/plot_vout.png, plot_loop.png, plot_step.png, plot_wakeup.png and plot_psrr.png from
+# the output of `make plots` (signoff sim of reg, loop, step, wakeup and psrr at tt, ss_cold and
+# ff_hot). The PNGs are generated files: edit this script, not the pictures.
 
 import csv
 import sys
@@ -173,6 +173,26 @@ def plot_wakeup(spec, out):
     plt.close(figure)
 
 
+# Supply rejection at both loads
+def plot_psrr(spec, out):
+    figure, axis = plt.subplots(figsize=(5.6, 3.8))
+    for corner in CORNERS:
+        for load, label in LOADS.items():
+            folder = run_folder(spec, "psrr", corner, load)
+            frequency, (gain_db,) = read_wrdata(folder / "psrr_curve.txt", 1)
+            style = "-" if load == "0.002" else "--"
+            axis.semilogx(frequency, [-gain for gain in gain_db], style, color=COLOURS[corner],
+                          label=f"{corner}, {label}")
+    axis.axhline(0, color="0.3", linewidth=0.8)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Supply rejection (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "plot_psrr.png", dpi=100)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: plots.py SIM_OUT_FOLDER DOC_FOLDER", file=sys.stderr)
@@ -180,7 +200,7 @@ def main(argv):
     spec = Path(argv[1]) / "spec"
     out = Path(argv[2])
     try:
-        for plot in (plot_vout, plot_loop, plot_step, plot_wakeup):
+        for plot in (plot_vout, plot_loop, plot_step, plot_wakeup, plot_psrr):
             print(f"plots: {plot.__name__[5:]}")
             plot(spec, out)
     except PlotInputError as error:

@@ -23,7 +23,7 @@ XM2D CC VREFI TAIL VSS sg13_lv_nmos w=1.5u l=2u
 
 * mirror load, common centroid like the pair
 * Long L for a low systematic offset, 8 um fingers because the model is off for much wider ones.
-* The tail measures 12.7 uA at 2 mA at ss, -40 C, under the adaptive cap of 12 x IB (about 17 uA).
+* It carries the full-load tail, 54 uA at 2 mA at ss, -40 C, with Vsg 0.60 V at 1.08 V.
 XM3A DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM3B DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM3C DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
@@ -57,8 +57,8 @@ XMA8 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
 
 * adaptive cap, 8 fingers of XMSD, about 51 x IB
 * Without it a fully-on pass at start-up feeds the tail more than the mirror can carry, and GATE
-* latches low. It sits at twice the adaptive current of 2 mA at ss, -40 C, so in regulation it is
-* a small degeneration that XMSD copies, and a limit only at start-up.
+* latches low. It limits near 72 uA at ss, -40 C, 1.4 times the adaptive current of 2 mA, so in
+* regulation it is a degeneration of about 50 mV that XMSD copies, and a limit only at start-up.
 XMCAP CAP IB VSS VSS sg13_lv_nmos w=51.2u l=2u ng=8
 
 * soft start
@@ -93,14 +93,19 @@ XCSS VREFI VSS cap_cmim w=30u l=30u
 * through no capacitor, so above the loop's bandwidth the gate follows VDD through the mirror and
 * the pass's Vsg stays put. XCG carries half the tail, so its gm and the local loop that it closes
 * through the pass and Cc grow with the load. XCG1 matches it on the diode side, so both bottom
-* halves see the same Vds and the systematic offset stays under 1 mV.
+* halves see nearly the same Vds. XCG's gm/gds of about 20 still leaves CC a few mV above DX at
+* ff, 105 C, which puts VOUT 3 to 5 mV high there.
 XCG1 DIODE VREFI DX VSS sg13_lv_nmos w=12u l=2u ng=2
 XCG GATE VREFI CC VSS sg13_lv_nmos w=12u l=2u ng=2
+
+* power-down, both tail mirrors off
+XOFFB IB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFFS ISNS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* power-down, inner nodes of the pair and the sense diode at 0 V
+* XCG and XCG1 then leak about 0.4 uA at ff, 105 C. Held at VDD instead, CC would leave about 1.7 pC
+* on Cc for half the tail to remove after enable, near 1.7 us against the 1.28 us settle count.
 XOFFC CC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XOFFD DX ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XOFFE SD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* power-down, both tail mirrors off, and the buffer's and the sense diode's inner nodes held at 0 V
-XOFFB IB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XOFFS ISNS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends

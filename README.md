@@ -7,7 +7,10 @@ and a sequenced wake-up that raises READY once the output is good.
 
 The loop stays stable from light to full load without a large capacitor because the error
 amplifier is biased adaptively. A 1/N sense copy of the pass current is mirrored into the amplifier's
-tail, so the loop's unity-gain frequency follows the output pole as the load grows.
+tail, so the loop's unity-gain frequency follows the output pole as the load grows. The loop is
+compensated through a current buffer rather than a Miller capacitor: Cc runs from VOUT into the
+source of a common-gate device in the amplifier, so no capacitor ties the pass's gate to the output
+and the gate follows the supply above the loop's bandwidth (doc/compensation.md).
 
 To integrate the macro, read the [datasheet](doc/datasheet.md): pins, operating conditions, the
 electrical table over the corners, the wake-up sequence and the layout.
@@ -15,9 +18,9 @@ electrical table over the corners, the wake-up sequence and the layout.
 ```
           VDD ──────────────┬───────────────┬──────────────────────┐
                      ┌──────┴─────┐   ┌─────┴──────────────┐       │
-  bias_en ──────────►│ ldo_bias   │IB │ ldo_ea  5T NMOS in │ GATE  │
+  bias_en ──────────►│ ldo_bias   │IB │ ldo_ea  5T NMOS in │GATE,CC│
   (from kreslo_seq)  │ beta mult. ├──►│ + adaptive mirror  ├──┬────┤ ldo_pass: pass array,
-                     │ + start-up │   │ FB(+) VREF(-)  ISNS│  │    │ 1/N sense, gate clamp, Cc
+                     │ + start-up │   │ FB(+) VREF(-)  ISNS│  │    │ 1/N sense, gate clamp, Cc, snubber
                      └─────┬──────┘   └──▲──────▲──────▲───┘  │    ├──► VOUT ──┬── 20 pF + Iload
                            │IB           │ FB   │ VREF │ ISNS └────┘           │   (bench)
                      ┌─────▼──────┐      │      │      └──── sense drain       │
@@ -31,8 +34,8 @@ electrical table over the corners, the wake-up sequence and the layout.
 | Block | Ports | Design |
 |---|---|---|
 | ldo_bias | VDD VSS EN IB_EA IB_PG | Beta multiplier (K = 4) in weak inversion on an rppd resistor, with cascodes, a start-up kick and a power-down header. It sources about 2 uA to each output at tt, 1.4 uA at ss_cold and 2.9 uA at ff_hot (start bench, schematic). |
-| ldo_ea | VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS | Five-transistor NMOS-input amplifier, 3u/4u pair and 32u/2u mirror. The tail is IB/2 plus three copies of the sense current, capped at 12 times IB so that a fully-on pass cannot crush the pair. A soft start ramps the pair's reference input from clamp release on a copy of IB and snaps it to VREF once PG rises, so VOUT does not overshoot after release. |
-| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT | 480 um by 0.15 um PMOS pass in 96 fingers, a 1.2 um sense finger inside the array (N = 400), a gate clamp, and a 0.8 pF MIM Miller capacitor from GATE to VOUT. |
+| ldo_ea | VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS CC | Five-transistor NMOS-input amplifier with a split-length pair (four 1.5u/2u fingers a side under a 12u/2u top device gated by VREFI) and a 32u/2u mirror. CC, the node under the GATE-side top device XCG, takes the compensation current, so XCG is the common-gate current buffer and carries half the tail. The tail is IB plus eight copies of the sense current, capped at about 51 times IB so that a fully-on pass cannot crush the pair. A soft start ramps the pair's reference input from clamp release on a copy of IB and snaps it to VREF once PG rises, so VOUT does not overshoot after release. |
+| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT CC | 480 um by 0.15 um PMOS pass in 96 fingers, a 1.2 um sense finger inside the array (N = 400), a gate clamp, the 1.9 pF MIM compensation capacitor from VOUT to CC, and a gate snubber (16 kOhm rhigh and 2.6 pF MIM to VDD). |
 | ldo_div | VOUT PGTAP FB VSS | 78 rhigh units in the ratio 11 : 2 : 65, about 115 kOhm. FB is 5/6 of VOUT and PGTAP trips power-good at 0.873 V. Written by spice/ldo_div.py. |
 | ldo_pg | VDD VSS EN IB VREF PGTAP PG | Five-transistor NMOS-input comparator, a PMOS gain stage sized to its mirror, and an inverter. The gain stage is needed because the 5T output falls only to its tail node, near 0.5 V at ff_hot and 1.08 V. |
 | kreslo_seq | clk rst_n en pg bias_en clamp_n ready timeout | Wake-up sequencer (OFF, SETTLE for 64 cycles, RELEASE, WAIT_PG, READY) with two-flop synchronisers, a 4-cycle power-good filter, a 160-cycle timeout and a 128-cycle filter on power-good loss in READY. One sg13g2_lgcp_1 gates every flop's clock. |
@@ -50,11 +53,16 @@ model (doc/model.md) with the transistors, and the sequencer's rows come from it
 its OpenROAD flow. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and
 maximum.
 
+The dropout row is the exception. The run above printed 100.78 mV, because the dropout bench then
+took its reference at 1.2 V before the soft start had ended (doc/failures.md). The figure in the
+table comes from the corrected bench of revision b897475 on the circuits of revision e6b6e16, with
+the same three blocks extracted: `signoff sim signoff/kreslo.toml dropout --corner ss_cold`.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output voltage at 1.2 V, 50 uA and 2 mA, typical corner | at least 0.873, at most 0.927 | 0.8963 | V | tt iload=0.002 | 0.8963 | 0.89955 | met on the schematic |
 | Output voltage over line (1.08 to 1.32 V), load (50 uA to 2 mA) and all corners | at least 0.873, at most 0.927 | 0.89461 | V | ss_cold iload=0.002 vdd=1.08 | 0.89461 | 0.90073 | met on the schematic |
-| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 100.78 | mV | ss_cold iload=0.002 | 100.78 | 100.78 | met on the schematic |
+| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 108.64 | mV | ss_cold iload=0.002 | 108.64 | 108.64 | met on the schematic |
 | Output voltage of every mismatch sample at 1.08 V, slow, -40 C | at least 0.865, at most 0.935 | 0.88949 | V | ss_cold iload=0.002 sample 7 | 0.88949 | 0.90418 | met on the schematic |
 | Standard deviation of the output over mismatch at 1.08 V, slow, -40 C | at most 0.01 | 0.0026684 | V | ss_cold iload=0.002, sigma of 30 samples | 0.0025575 | 0.0026684 | met on the schematic |
 | Phase margin of the loop broken at the feedback input, at 50 uA and at 2 mA | at least 45 | 63.495 | deg | ss_cold iload=0.002 | 63.495 | 69.518 | met on the schematic |
@@ -85,7 +93,8 @@ maximum.
 
 Each drawn block also has a configuration of its own with one locked row on the block's extracted
 netlist and the rest as schematics: pm in signoff/ldo_ea.toml (65.5 degrees at worst, ff_hot and
-50 uA), dropout in signoff/ldo_pass.toml (101.2 mV at ss_cold) and vout in signoff/ldo_div.toml
+50 uA), dropout in signoff/ldo_pass.toml (108.6 mV at ss_cold, from the corrected bench as above with
+`signoff sim signoff/ldo_pass.toml dropout --corner ss_cold`) and vout in signoff/ldo_div.toml
 (0.8946 to 0.9007 V).
 
 The step bench also prints the overshoot when the load falls from 2 mA to 50 uA in 1 us. It is
@@ -198,7 +207,7 @@ about 70 s on 2 cores.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer, simulates the macro at the typical corner and prints the table |
+| `make` | Builds the sequencer, simulates the macro at the typical corner and prints the table (run in CI before `make test`) |
 | `make test` | The CI check: builds everything from source and runs `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws ldo_ea, ldo_pass and ldo_div into build/gds with layout/kreslo_layout.py (part of `make build`) |
 | `make lef` | Writes the LEF abstract of each drawn block into build/lef with layout/kreslo_lef.py (part of `make build`) |
@@ -208,9 +217,11 @@ about 70 s on 2 cores.
 | `make model-records` | Runs the model over line, load and noise at the three corners and writes doc/model.md and its plots, outside CI |
 | `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
 | `make png` | Renders the layout pictures in doc/ from the GDS |
-| `make plots` | Simulates the reg, loop, step and wakeup benches at the three corners and writes the datasheet's plots in doc/ with doc/plots.py |
+| `make plots` | Simulates the reg, loop, step, wakeup and psrr benches at the three corners and writes the datasheet's plots in doc/ with doc/plots.py |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow |
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
+| `make noise-split` | Runs .noise on the schematics at the three corners and both loads, and prints each device group's white and flicker noise from 10 Hz to 1 MHz with scripts/noise_split.py, outside CI |
+| `make noise-split-test` | Tests the noise split's parsing and grouping (part of `make test`) |
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow in `$FLOW_HOME`, KLayout (with its Python module in
 `$PYTHON_EXE`), Magic, Netgen, Python 3 with NumPy (and matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every
@@ -228,9 +239,9 @@ prints, with the reason for each item.
 | model/ | The Python model of the regulator, its command bench, records and plots |
 | tb/ | The sequencer's testbenches, its reference model and the script of the seq bench |
 | flow/ | The sequencer's OpenROAD flow script, configuration, constraints and timing report |
-| scripts/, mk/ | The sequencer's synthesis and netlisting, and the model's make targets |
-| sweeps/ | Configurations for runs outside CI (the crossings and the model's records) |
+| scripts/, mk/ | The sequencer's synthesis and netlisting, the noise split, and the model's make targets |
+| sweeps/ | Configurations for runs outside CI (the crossings, the model's records and the noise split) |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
 | layout/ | The layout script of the drawn blocks, the rule measurement, the LEF abstract writer with its port tables (layout/ports), and the picture renderer |
 | doc/ | The datasheet and its plots with their generator, the model's records, the design review, the design failures, the crossings and the layout pictures |
-| tests/ | Planted faults, the tests of the model, the rule measurement, the LEF writer and the flow script's parsing, and their cases (tests/cases) |
+| tests/ | Planted faults, the tests of the model, the rule measurement, the LEF writer, the flow script's parsing and the noise split, and their cases (tests/cases) |

@@ -27,7 +27,8 @@ In the new compensation no capacitor ties GATE to VOUT:
 - **No separate bias for the buffer.** XCG carries the pair's own current, so it needs no sink and
   no balancing sink on the diode side, adds no noise source of its own at low frequency, and its gm
   grows with the adaptive tail, as the pass's gm does. XCG1 gives the diode-side bottom fingers the
-  same Vds, so the systematic offset stays below 1 mV.
+  same Vds. XCG's gm/gds of about 20 still leaves CC a few mV above DX at ff, 105 C, which puts
+  VOUT 3 to 5 mV high there (review, B1).
 - **Gate snubber (ldo_pass, XRSN 0.5u/6u rhigh, about 16 kOhm, in series with XCSN, about 2.6 pF,
   to VDD).** It damps the local loop that Cc closes through XCG and the pass.
 - **Adaptive tail (ldo_ea, repair C6).** k = 8 copies of the sense diode (XMA1 to XMA8, 8u/4u, the
@@ -64,7 +65,9 @@ The blocks keep their ports except the new CC, a port of ldo_ea and ldo_pass joi
    ss, -40 C the pass needs Vsg 0.625 V, so GATE sits at 0.453 V with TAIL at 0.184 V and CC at
    0.287 V: the bottom fingers at Vds 0.10 V and XCG at 0.17 V. A true cascode (XCG gated above
    VREFI, or a wider XCG) put XCG in triode there and lost 10 dB of rejection at 100 kHz in the
-   trials. At the dropout point (ss_cold, VDD 0.995 V) GATE is 0.356 V, TAIL 0.161 V and CC
+   trials. The worst case is ss, 105 C, 1.08 V (review, B2): XCG is in triode there (Vds 0.210 V
+   against 0.225 V), the DC loop gain falls to 47 dB, and rejection at 1 MHz is 18.8 dB at 50 uA
+   and 20.9 dB at 2 mA. `make crossings` runs the psrr bench at that corner. At the dropout point (ss_cold, VDD 0.995 V) GATE is 0.356 V, TAIL 0.161 V and CC
    0.263 V, and the dropout bench prints 104.9 mV.
 2. **The buffer's pole and the local loop.** XCG's gm with the capacitance at CC sets a pole, and
    the local loop through the pass and Cc peaks near 14 MHz at 50 uA when undamped (rejection fell
@@ -74,7 +77,7 @@ The blocks keep their ports except the new CC, a port of ldo_ea and ldo_pass joi
    resonance; the phase margin must hold at 45 degrees at every corner, and the extracted Cc and
    gate capacitance move it.
 4. **ugf_gain at ff_hot.** The light-load fu follows the constant-gm bias and stays near 2.1 MHz at
-   every corner, while the full-load pair is in moderate to strong inversion and its gm/Id falls at
+   the three sign-off corners (1.45 MHz at ss, 105 C, 1.08 V), while the full-load pair is in moderate to strong inversion and its gm/Id falls at
    105 C. The ratio is smallest at ff_hot.
 5. **Power-down.** Every node that the change adds (CC, DX, SD) must sit at 0 V with EN low, and
    the larger adaptive devices and the snubber must not add to the power-down current.
@@ -103,8 +106,8 @@ at 4u/4u; the 8u/4u units moved no figure below by more than 0.6 dB or 1 mV:
 Dropout 109.7 mV at ss_cold, undershoot 28 to 64 mV, wake-up 2.98 to 4.30 us, power-down current
 4.63 uA at ff_hot, and every other row of the specification met on the schematic.
 
-**Where it falls short: noise.** The noise split (`make noise-split`) puts 57 to 66 % of the power
-in the PMOS mirror XM3/XM4, white and flicker, and 21 to 31 % in the pair. The mirror must carry
+**Where it falls short: noise.** The noise split (`make noise-split`) puts 55 to 67 % of the power
+in the PMOS mirror XM3/XM4, white and flicker, and 20 to 30 % in the pair. The mirror must carry
 the full-load tail (about 51 uA at ss_cold) with Vsg under 0.6 V at 1.08 V, so it is sized for
 weak inversion at full load, and at 50 uA its gm is above the pair's. Three attempts are recorded
 in doc/failures.md; the noise row stays open with its best figure.

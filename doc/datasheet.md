@@ -83,7 +83,7 @@ revision e6b6e16, unless the last column names another run.
 | Output sigma, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA and 2 mA | 2.56 | | 2.67 | mV | at most 10 | extracted |
 | Line regulation | 1.08 to 1.32 V, 2 mA | 1.5 | 1.6 | 1.8 | mV | | extracted |
 | Load regulation | 50 uA to 2 mA, 1.2 V | 2.7 | 3.2 | 4.0 | mV | | extracted |
-| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V | | | 100.8 | mV | at most 150 | extracted |
+| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V | | | 108.6 | mV | at most 150 | extracted, corrected bench |
 | Phase margin | 50 uA | 65.2 | 67.3 | 69.5 | deg | at least 45 | extracted |
 | Phase margin | 2 mA | 63.5 | 66.1 | 68.4 | deg | at least 45 | extracted |
 | Unity-gain frequency | 50 uA | 1.76 | 1.87 | 2.01 | MHz | | extracted, make plots |
@@ -109,7 +109,10 @@ Line and load regulation are differences of the output voltage rows above. The r
 "make plots" were read from the bench output of `make plots` at revision 864acda, which runs the
 same benches on the same circuits. The ground current, power-down current, dropout and slow-hot rows are
 specified at one corner each, so they have a single figure, given as the worst case where the
-corner is an extreme.
+corner is an extreme. The dropout row comes from the corrected dropout bench of revision b897475 on
+the circuits of revision e6b6e16, with the same extracted mix (`signoff sim signoff/kreslo.toml
+dropout --corner ss_cold`). The bench of the sign-off run took its reference at 1.2 V before the soft
+start had ended and printed 100.8 mV.
 
 The regulator's behaviour over the whole range of line and load, and its noise spectrum, are
 given by the Python model ([model.md](model.md)). At 1.08 V and 2 mA it agrees with the
@@ -203,4 +206,6 @@ either drops 2 mV at 2 mA.
 
 The plots in this datasheet are generated files. `make plots` (doc/plots.py) writes the curves of
 the reg, loop, step and wakeup benches at the three corners, `make model-records` (model/plots.py)
-writes the model's line and load regulation, and `make png` writes the layout pictures.
+writes the model's line and load regulation, and `make png` writes the layout pictures. `make plots`
+also writes plot_psrr.png, the supply rejection of the psrr bench from 1 kHz to 100 MHz at both
+loads and the three corners, which this datasheet does not show yet.

@@ -96,9 +96,11 @@ against a Vdsat of 0.181 V, while the pass still had 0.647 V of Vsg. The gate fl
 node plus Vdsat(XM2), near VREF - Vth, and a wider pair raises it because its Vgs falls. The sizing
 comments that claimed the gate could reach 0.35 V with the pair saturated were wrong. The pass was
 widened from 400 um to 480 um (sense 1.2 um, so N stays 400) and the pair narrowed from 4u/4u to
-3u/4u. Dropout at ss_cold went from 132.0 mV to 108.7 mV on the schematic, and is 100.8 mV on
-the extracted layout with the mirror in 8 um fingers (`signoff run signoff/kreslo.toml`). A pass of 560 um alone
-gave 112.8 mV and would have raised power-down leakage to 4.4 uA at ff_hot.
+3u/4u. Dropout at ss_cold went from 132.0 mV to 108.7 mV on the schematic, and is 108.6 mV on
+the extracted layout with the mirror in 8 um fingers (`signoff sim signoff/kreslo.toml dropout
+--corner ss_cold` with the corrected bench, see "Dropout reference taken during the soft start"). A
+pass of 560 um alone gave 112.8 mV and would have raised power-down leakage to 4.4 uA at ff_hot.
+The 132.0, 108.7 and 112.8 mV figures were read by the earlier bench and were not re-measured.
 
 ## Output overshot after clamp release
 At clamp release the amplifier saw the full VREF against FB near 0 V. The gate first slewed from
@@ -162,3 +164,90 @@ T/(1 + T))/beta, which moves the gate only from that operating point.
 At ff_hot the pass block leaks 6 to 8 nA into GATE, which the amplifier must sink. Without it the
 model read 0.21 mV high at 2 mA and 0.51 mV high at 50 uA. The pass bench now measures that current
 and the amplifier bench feeds it into GATE, and the error is under 0.01 mV.
+
+## Dropout reference taken during the soft start
+bench/dropout.sp took the output's value at 1.2 V as its average from 4.0 to 5.0 us, while at
+ss_cold the soft start ends near 4.3 us. The reference read 0.8916 V against a settled 0.8957 V, so
+the threshold sat 1.46 % below the settled output. The bench printed 100.8 mV where the
+specification's definition gives 108.6 mV (drawn blocks extracted, circuits of revision e6b6e16).
+The supply is now held at 1.2 V until 10 us and the reference is the average from 8 to 10 us. No
+figure is printed unless PG is high and VOUT moves less than 1 mV over that window.
+
+The ramp also ended 0.2 V under the corner's supply, at 1.0 V at tt and 1.12 V at ff_hot, which is
+above the dropout point. Those corners printed no figure, so `make` failed at tt. The supply now
+falls at 8 mV/us to a fixed 0.8 V at every corner. Halving or doubling the rate moves the figure by
+less than 0.2 mV at ss_cold.
+
+## Miller capacitor made the output follow the supply
+With Cc from GATE to VOUT, the pass and Cc held GATE to VDD above the loop's bandwidth by moving
+VOUT, so the output followed the supply with a gain of at least 1 + Cg/Cc. The first cut rejected
+5.3 dB at 1 MHz (ss_cold, 50 uA) and amplified ripple by up to 3 dB from 2 to 47 MHz. A capacitor
+from GATE to VDD moved the peak but not the 1 MHz figure. The fix is current-buffer compensation:
+Cc now runs from VOUT into CC, the source of the common-gate device XCG whose drain is GATE
+(doc/compensation.md).
+
+## A PMOS current buffer tied Cc to the supply
+The first current buffer tried was a PMOS cascode between the mirror output XM4 and GATE, with Cc
+into its source. That node sits a Vsg below VDD and follows the supply, so Cc coupled VDD straight
+to VOUT: 7 dB at 1 MHz at tt and 50 uA. The buffer must be an NMOS device whose source is held
+from ground.
+
+## Separate common-gate stage starved at full load
+The next trial fed Cc into an NMOS common-gate device with its own bias sink on CC and a balancing
+sink of the same size on the diode node. Both sinks added their noise to GATE (97 to 116 uVrms at
+tt and 50 uA), and their fixed current left the buffer's gm far below the pass's at 2 mA, so the
+local loop through the pass and Cc peaked: the least rejection from 20 to 100 MHz was -5.5 dB at
+ss_cold and 2 mA, and -2.6 to -3.0 dB at tt. Larger sinks damped it but cost more noise. The
+buffer now carries the pair's own current, so its gm follows the tail and it needs no sink.
+
+## A true cascode left no room under the gate
+With XCG as a wide cascode (16u/1u) gated by VREFI on top of the 4u/4u pair, GATE at 2 mA, 1.08 V,
+ss, -40 C sits at 0.453 V and CC at 0.415 V, so XCG was in triode (Vds 0.038 V) and rejection at
+100 kHz fell to 19 to 26 dB there. A wider pass (960 um) would have given the room, but raised the
+power-down current at ff_hot to 6.5 uA at L = 0.15 um and 5.0 uA at L = 0.2 um. The pair is now
+split-length: the bottom fingers (1.5u/2u) sit near the triode edge under a 12u/2u top device, so
+the stack needs about the Vdsat of one long device, and XCG keeps 0.17 V at that corner.
+
+## One-sided buffer offset the output by 18 mV
+With XCG only on the GATE side, XM2 ran at a Vds of 0.19 V and XM1 at 0.53 V, and the pair's Vgs
+differed by 18.7 mV at equal currents in moderate inversion. VOUT read 0.8776 V at tt and 2 mA. A
+matching device XCG1 on the diode side gives both bottom halves the same Vds, and VOUT reads
+0.9004 V, with 0.1 mV of line regulation over 1.08 to 1.32 V at 50 uA and 0.8 mV at 2 mA.
+
+## Gate snubber slowed the load step
+A snubber of about 8 kOhm and 4 pF damped the local loop's peak near 14 MHz at 50 uA (least
+rejection 12.8 dB at ss_cold) but loaded GATE so much that the undershoot for the 50 uA to 2 mA step
+reached 91.4 mV at ff_hot, against 53.5 mV before. Without a snubber the undershoot was 20 mV but
+the least rejection at 50 uA fell to 0.8 dB. About 16 kOhm and 2.6 pF gives 64.1 mV of undershoot
+and at least 9.6 dB of rejection, with the full-load ratio of bandwidths held at 3.3 at ff_hot.
+
+## Adaptive tail ran at k of about 2
+The review of the drawn core found the three adaptive copies (1u/4u) and the cap XMCAP in triode at
+2 mA and 1.08 V at every corner, so XMCAP was a 40 mV degeneration that the sense diode did not
+see, and the copies carried about two thirds of their share. The copies and the sense diode are now
+8u/4u, the sense diode has the degeneration XMSD (one finger of XMCAP), and XMCAP sits at about
+twice the adaptive current of 2 mA at ss_cold. Each copy carries 95 % of the sense current at
+ss_cold (Vds 0.12 V, TAIL 0.18 V) and 98 % at ff_hot, with k = 8.
+
+## Output noise above the stretch row
+The noise row asks 60 uVrms from 10 Hz to 1 MHz at every corner and load. Three attempts were made,
+each on the schematic at the three corners with `signoff sim signoff/kreslo.toml noise --corner
+tt,ss_cold,ff_hot --schematic --samples 0`.
+
+1. Current-buffer compensation with the split-length pair (1.5u/2u bottom fingers, 12u/2u top)
+   and the fixed tail raised from IB/2 to IB: 62 to 98 uVrms, against 63 to 114 uVrms before. The
+   worst case is ff_hot at 50 uA.
+2. The mirror moved toward strong inversion to lower its gm (four fingers a side of 4u/2u, 4u/4u,
+   8u/4u or 2u/2u instead of 8u/2u): at 2 mA, 1.08 V, ss, -40 C the mirror's Vsg left the pair no
+   room, so rejection at 100 kHz fell to 14 dB, or with 4u/4u and 2u/2u the loop did not regulate
+   there at all. The noise at ff_hot did not fall below 82 uVrms.
+3. More light-load tail with the adaptive part grown to hold the bandwidth ratio (XMT 4u with
+   k = 12 and Cc 45u, XMT 4u with k = 16 and Cc 50u, XMT 3u with k = 12 and Cc 42u): 55 to 99 uVrms,
+   ff_hot at 50 uA only down to 85 uVrms, while the ground current at 2 mA reached 98 to 116 uA at
+   tt against 100 uA and the ratio of bandwidths fell to 2.6 to 2.9 at ff_hot.
+
+The noise split (`make noise-split`) gives the cause. The PMOS mirror carries 55 to 67 % of the
+power, white and flicker, and the pair 20 to 30 %. The mirror must carry the full-load tail
+(about 51 uA at ss_cold) with a Vsg that leaves the pair room at 1.08 V, so it is sized for weak
+inversion at full load, and at 50 uA its gm is above the pair's. The row stays open in
+signoff/pending with its best figure.
