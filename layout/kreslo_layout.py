@@ -647,16 +647,26 @@ PASS_SOURCE_BAND = (2.9, 4.65)
 PASS_GATE_BAR = (5.25, 5.51)
 PASS_NTAP = 6.2
 
-# straps on stacked metal, the Miller capacitor to the right
+# straps on stacked metal
 PASS_VDD_STRAP = (2.9, 13.0)
 PASS_VOUT_STRAP = (-11.0, 2.1)
-PASS_CAP = PASS_END + 4.2
-PASS_CAP_SIDE = 23.1
-PASS_STACK = (PASS_END + 1.0, 4.0, PASS_END + 2.8, 5.8)
+
+# Compensation capacitor over the array, with its bottom plate on the VOUT strap's Metal5, and the
+# snubber capacitor to the right, with its bottom plate on the VDD strap. The snubber resistor stands
+# between the array and the snubber capacitor, GATE at its lower end.
+PASS_CC_SIDE = 35.0
+PASS_SNUB_SIDE = 42.0
+PASS_SNUB_RES = (0.5, 6.0)
+PASS_CAP_BOTTOM = PASS_VOUT_STRAP[0] + 0.6
+PASS_CC = 1.6
+PASS_RES = (PASS_END + 1.5, 7.6)
+PASS_SNUB = PASS_END + 4.2
+PASS_CC_PIN = (PASS_CC + PASS_CC_SIDE / 2 - 2.0, PASS_CC + PASS_CC_SIDE / 2 + 2.0)
 
 PASS_RING = 1.0
-PASS_BOTTOM, PASS_TOP = -12.5, 15.0
-PASS_EDGE = PASS_CAP + PASS_CAP_SIDE + 0.6 + 1.0 + PASS_RING
+PASS_BOTTOM = -12.5
+PASS_TOP = PASS_CAP_BOTTOM + max(PASS_CC_SIDE, PASS_SNUB_SIDE) + 0.6 + 1.1 + PASS_RING
+PASS_EDGE = PASS_SNUB + PASS_SNUB_SIDE + 0.6 + 1.0 + PASS_RING
 
 
 def draw_ldo_pass():
@@ -696,7 +706,7 @@ def draw_ldo_pass():
     block.box("GatPoly", gates[0] - 0.15, PASS_FINGER + 0.18, gates[-1] + 0.15, PASS_FINGER + 0.58)
     for x in gates:
         block.box("Cont", x - 0.08, PASS_FINGER + 0.3, x + 0.08, PASS_FINGER + 0.46)
-    block.box("Metal1", PASS_CLAMP + 0.58, PASS_GATE_BAR[0], PASS_STACK[0], PASS_GATE_BAR[1])
+    block.box("Metal1", PASS_CLAMP + 0.58, PASS_GATE_BAR[0], PASS_RES[0] + PASS_SNUB_RES[0], PASS_GATE_BAR[1])
 
     # gate clamp, source on VDD, drain on the gate bar, gate contacted below
     block.device("pmos", {"w": "2u", "l": "0.13u", "ng": 1}, PASS_CLAMP, 3.0)
@@ -738,7 +748,7 @@ def draw_ldo_pass():
     # 0.088 * 57.7 / 10.1 / 2 = 0.25 ohm. The 682 Via3, 448 Via2, 200 Via1 (9 ohm each), 700 contacts
     # (17 ohm each) and the finger Metal1 below it add 0.12 ohm, so 0.37 ohm in all.
     for layer in ("Metal3", "Metal4"):
-        block.box(layer, 0.0, PASS_VDD_STRAP[0], PASS_END + 0.3, PASS_VDD_STRAP[1])
+        block.box(layer, 0.0, PASS_VDD_STRAP[0], PASS_SNUB + PASS_SNUB_SIDE, PASS_VDD_STRAP[1])
     vias("Via3", 0.3, PASS_VDD_STRAP[0], PASS_END, PASS_VDD_STRAP[1], pitch=0.96)
 
     # VOUT strap: Metal3, Metal4 and Metal5 in parallel, 13.1 um wide and 57.7 um long,
@@ -746,26 +756,38 @@ def draw_ldo_pass():
     # and the finger Metal1 add 0.13 ohm, so 0.26 ohm in all.
     for layer in ("Metal3", "Metal4"):
         block.box(layer, 0.0, PASS_VOUT_STRAP[0], PASS_END + 0.3, PASS_VOUT_STRAP[1])
-    block.box("Metal5", 0.0, PASS_VOUT_STRAP[0], PASS_CAP, PASS_VOUT_STRAP[1])
+    block.box("Metal5", 0.0, PASS_VOUT_STRAP[0], PASS_END + 0.3, PASS_VOUT_STRAP[1])
     for layer in ("Via3", "Via4"):
         vias(layer, 0.3, PASS_VOUT_STRAP[0], PASS_END, PASS_VOUT_STRAP[1], pitch=0.96)
     block.pin("Metal4", "VDD", 0.0, PASS_VDD_STRAP[0], 2.0, PASS_VDD_STRAP[1])
     block.pin("Metal4", "VOUT", 0.0, PASS_VOUT_STRAP[0], 2.0, PASS_VOUT_STRAP[1])
 
-    # Miller capacitor, top plate on GATE and bottom plate (Metal5) on VOUT. The bottom plate has the
-    # larger parasitic to the substrate: VOUT already drives the 20 pF load, whereas on GATE it would
-    # add to the gate pole and slow the gate's slew.
-    block.device("cmim", {"w": f"{PASS_CAP_SIDE}u", "l": f"{PASS_CAP_SIDE}u"}, PASS_CAP, PASS_VOUT_STRAP[0] + 0.6)
+    # compensation capacitor, top plate on CC and out to the top edge
+    block.device("cmim", {"w": f"{PASS_CC_SIDE}u", "l": f"{PASS_CC_SIDE}u"}, PASS_CC, PASS_CAP_BOTTOM)
+    plate_top = PASS_CAP_BOTTOM + PASS_CC_SIDE - 0.49
+    block.box("TopMetal1", PASS_CC_PIN[0], plate_top - 1.0, PASS_CC_PIN[1], PASS_TOP - PASS_RING)
+    block.pin("TopMetal1", "CC", PASS_CC_PIN[0], PASS_TOP - PASS_RING, PASS_CC_PIN[1], PASS_TOP)
 
-    # gate up to the top plate
-    x1, y1, x2, y2 = PASS_STACK
+    # snubber resistor, GATE from the gate bar up to its lower contact
+    x, y = PASS_RES
+    width, length = PASS_SNUB_RES
+    block.device("rhigh", {"w": f"{width:g}u", "l": f"{length:g}u"}, x, y)
+    block.box("Metal1", x + 0.02, PASS_GATE_BAR[0], x + width - 0.02, y - 0.15)
+
+    # SNB from the upper contact up a via stack to the snubber capacitor's top plate
+    middle_x, middle_y = x + width / 2, y + length + 1.2
+    x1, y1, x2, y2 = middle_x - 0.9, middle_y - 0.9, middle_x + 0.9, middle_y + 0.9
+    block.box("Metal1", x + 0.02, y + length + 0.15, x + width - 0.02, y1 + 0.1)
     for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         block.box(layer, x1, y1, x2, y2)
     for layer in ("Via1", "Via2", "Via3", "Via4"):
         vias(layer, x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3)
-    middle_x, middle_y = (x1 + x2) / 2, (y1 + y2) / 2
     block.box("TopVia1", middle_x - 0.21, middle_y - 0.21, middle_x + 0.21, middle_y + 0.21)
-    block.box("TopMetal1", x1, y1, PASS_CAP + 1.0, y2)
+    block.box("TopMetal1", x1, y1, PASS_SNUB + 1.0, y2)
+
+    # snubber capacitor, top plate on SNB and bottom plate on the VDD strap
+    block.device("cmim", {"w": f"{PASS_SNUB_SIDE}u", "l": f"{PASS_SNUB_SIDE}u"}, PASS_SNUB, PASS_CAP_BOTTOM)
+    vias("Via4", PASS_SNUB, PASS_VDD_STRAP[0], PASS_SNUB + PASS_SNUB_SIDE, PASS_VDD_STRAP[1], pitch=0.96)
 
     # substrate tie ring
     for y in (PASS_BOTTOM, PASS_TOP - PASS_RING):
