@@ -69,16 +69,31 @@ class Block:
 # B on the output side (XM2, XM4). Both rows get a dummy at each end.
 EA_ROWS = ["ABBA", "BAAB"]
 
-# Tail row, left to right: B fixed mirror diode, T fixed tail, S sense diode, A adaptive tail, D dummy
-EA_TAILS = "DBTBASAAD"
+# Pair fingers, each split-length side's top device (XCG1 on A, XCG on B) in one row above them
+EA_PAIR = (1.5, 2.0)
+EA_BUFFER = (6.0, 2.0)
+EA_BUFFER_ROW = "ABBA"
+EA_PAIR_PITCH = 3.2
 
 # Pair finger nets
-PAIR_DRAIN = {"A": "DIODE", "B": "GATE"}
+PAIR_DRAIN = {"A": "DX", "B": "CC"}
 PAIR_GATE = {"A": "FB", "B": "VREFI"}
+BUFFER_DRAIN = {"A": "DIODE", "B": "GATE"}
 
-# Tail finger nets: drain, gate, source
-TAIL_NETS = {"B": ("IB", "IB", "VSS"), "T": ("TAIL", "IB", "VSS"), "S": ("ISNS", "ISNS", "VSS"),
-             "A": ("TAIL", "ISNS", "CAP")}
+# Adaptive tail in three rows, S the sense diode XMS in the centre, A its eight copies XMA1 to XMA8
+EA_ADAPTIVE = ["DAAAD", "DASAD", "DAAAD"]
+EA_ADAPTIVE_UNIT = (8.0, 4.0)
+EA_ADAPTIVE_PITCH = 5.0
+ADAPTIVE_NETS = {"A": ("TAIL", "ISNS", "CAP"), "S": ("ISNS", "ISNS", "SD")}
+
+# Fixed tail mirror turned on its side: B the diodes XMB1 and XMB2, T a finger of XMT
+EA_MIRROR = "DTBBTD"
+EA_MIRROR_UNIT = (1.0, 4.0)
+MIRROR_NETS = {"B": ("IB", "IB"), "T": ("TAIL", "IB")}
+
+# Adaptive cap in two halves of XMCAP with its copy XMSD between them, a dummy at each end
+EA_CAP_FINGER = (6.4, 2.0)
+EA_CAP_HALF = 4
 
 # Half widths: via pad, pad inside a via stack, wire, track
 PAD = 0.145
@@ -87,13 +102,22 @@ WIRE = 0.1
 TRACK = 0.15
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
-# Block outline, shared rails, and the Metal4 risers that carry the bias currents to the switches
+# Block outline, shared rails, and the Metal4 risers that carry the bias currents to the switches.
+# The amplifier is drawn down from the pair's ring, whose top edge the ramp capacitor's ties stand on.
 EA_WIDTH = 32.88
+EA_RING_TOP = 20.0
 EA_RAIL = 0.8
 EA_TOP_RAIL = (41.5, 42.5)
 EA_WELL_MARGIN = 0.24
 EA_HEIGHT = EA_TOP_RAIL[1] + EA_WELL_MARGIN
 EA_BIAS_RISERS = {"IB": 31.0, "ISNS": 29.8}
+
+# Metal3 columns of the tail nets and of the pair's outputs, and the enable's way down the right edge
+EA_TAIL_RISER = 16.44
+EA_OUTPUT_RISERS = {"DIODE": 13.84, "GATE": 19.04}
+EA_JOINS = {"CAP": 2.5, "IB": 1.0, "SD": 27.5, "ISNS": EA_BIAS_RISERS["ISNS"]}
+EA_ENABLE = 32.45
+EA_ENABLE_CROSSING = 37.5
 
 # Snap enable EA_NAND and ramp switches, one column a gate net: input, x, gate contact on the right.
 # The ramp switches' gate ends face each other, so their diffusions sit 0.55 apart for the poly space.
@@ -198,52 +222,98 @@ def ring(block, kind, x1, y1, x2, y2, width):
 
 
 def draw_pair(block, bottom):
-    """Input pair in two mirrored rows around a shared drain channel, ringed by substrate ties."""
-    pitch, first, width = 5.2, 1.1, 0.75
-    ring(block, "ptap1", 0.0, bottom, EA_WIDTH, bottom + 8.8, 0.5)
-    rows = [bottom + 6.05, bottom + 2.0]
-    gates = [{"FB": bottom + 7.18, "VREFI": bottom + 7.78}, {"FB": bottom + 1.62, "VREFI": bottom + 1.02}]
-    drains = [{"DIODE": bottom + 5.6, "GATE": bottom + 5.0}, {"DIODE": bottom + 3.2, "GATE": bottom + 3.8}]
-    tail = bottom + 4.4
-    columns = [first + pitch * column for column in range(6)]
+    """Input pair in two mirrored rows around a shared drain channel, the buffer row above, ringed by ties."""
+    width, length = EA_PAIR
+    tall = EA_BUFFER[0]
+    columns = [EA_TAIL_RISER - (5 * EA_PAIR_PITCH + length + 0.68) / 2 + EA_PAIR_PITCH * column for column in range(6)]
+    span = (columns[0], columns[-1] + length + 0.68)
+    ring(block, "ptap1", 0.0, bottom, EA_WIDTH, EA_RING_TOP, 0.5)
 
-    # place the fingers, each dummy shorted to the ring
+    # rows and tracks from the bottom up
+    low = bottom + 2.0
+    channel = low + width
+    high = channel + 3.3
+    top = high + width
+    buffer = top + 2.78
+    roof = buffer + tall
+    rows = [high, low]
+    gates = [{"FB": top + 0.38, "VREFI": top + 0.98}, {"FB": low - 0.38, "VREFI": low - 0.98}]
+    drains = [{"DX": channel + 2.85, "CC": channel + 2.25}, {"DX": channel + 0.45, "CC": channel + 1.05}]
+    tail = channel + 1.65
+    sources = {"DX": buffer - 0.6, "CC": buffer - 1.2}
+    outputs = {"VREFI": roof + 0.38, "DIODE": roof + 0.98, "GATE": roof + 1.58}
+
+    # place the pair, each dummy shorted to the ring through the buffer row's dummy above it
     for row, pattern in enumerate(EA_ROWS):
         for column, unit in enumerate("D" + pattern + "D"):
-            finger = Mos(block, "nmos", width, 4, columns[column], rows[row], mirror=row == 1)
+            finger = Mos(block, "nmos", width, length, columns[column], rows[row], mirror=row == 1)
             if unit == "D":
-                edge = bottom + 8.8 if row == 0 else bottom
+                edge = EA_RING_TOP if row == 0 else bottom
                 finger.cover(pya.DBox(finger.box.left + 0.07, edge, finger.box.right - 0.07, edge))
                 continue
             tap(block, finger.strip(0), drains[row][PAIR_DRAIN[unit]])
             tap(block, finger.strip(1), tail)
             tap(block, finger.gates[0], gates[row][PAIR_GATE[unit]])
 
+    # place the buffer row, drains up to the outputs and sources down onto DX and CC
+    for column, unit in enumerate("D" + EA_BUFFER_ROW + "D"):
+        finger = Mos(block, "nmos", tall, EA_BUFFER[1], columns[column], buffer)
+        if unit == "D":
+            finger.cover()
+            continue
+        tap(block, finger.strip(0), outputs[BUFFER_DRAIN[unit]])
+        tap(block, finger.strip(1), sources[PAIR_DRAIN[unit]])
+        tap(block, finger.gates[0], outputs["VREFI"])
+
     # run the tracks across the rows
     for row in range(2):
         for y in gates[row].values():
-            line(block, "Metal2", columns[0], y, columns[-1] + 4.68, y, TRACK)
+            line(block, "Metal2", span[0], y, span[1], y, TRACK)
         for y in drains[row].values():
-            line(block, "Metal2", columns[1], y, columns[-2] + 4.68, y, TRACK)
-    line(block, "Metal2", columns[1], tail, columns[-2] + 4.68, tail, TRACK)
+            line(block, "Metal2", columns[1], y, columns[-1], y, TRACK)
+    line(block, "Metal2", columns[1], tail, columns[-1], tail, TRACK)
+    line(block, "Metal2", columns[1], outputs["DIODE"], columns[-1], outputs["DIODE"], TRACK)
+    line(block, "Metal2", 0.0, outputs["GATE"], columns[-1], outputs["GATE"], TRACK)
+    line(block, "Metal2", span[0], outputs["VREFI"], 31.7, outputs["VREFI"], TRACK)
 
-    # join the rows, and rise to the mirror and the tail row
-    centres = [x + 2.34 for x in columns]
-    middle = (centres[0] + centres[-1]) / 2
-    risers = {"FB": centres[0], "VREFI": centres[-1], "DIODE": centres[2], "GATE": centres[3], "TAIL": middle}
-    for net in ("FB", "VREFI"):
-        line(block, "Metal3", risers[net], gates[0][net], risers[net], gates[1][net])
-        for row in range(2):
-            via(block, risers[net], gates[row][net], "Metal2", "Metal3")
+    # join the rows on Metal3, and rise to the mirror
+    centres = [x + length / 2 + 0.34 for x in columns]
+    joins = {"FB": (centres[0], [gates[0]["FB"], gates[1]["FB"]]),
+             "VREFI": (centres[-1], [gates[0]["VREFI"], gates[1]["VREFI"], outputs["VREFI"]]),
+             "DX": (centres[1], [drains[0]["DX"], drains[1]["DX"], sources["DX"]]),
+             "CC": (centres[-2], [drains[0]["CC"], drains[1]["CC"], sources["CC"]])}
+    for x, levels in joins.values():
+        line(block, "Metal3", x, min(levels), x, max(levels))
+        for y in levels:
+            via(block, x, y, "Metal2", "Metal3")
+    risers = dict(EA_OUTPUT_RISERS, TAIL=EA_TAIL_RISER)
     for net in ("DIODE", "GATE"):
-        for row in range(2):
-            via(block, risers[net], drains[row][net], "Metal2", "Metal3")
+        via(block, risers[net], outputs[net], "Metal2", "Metal3")
     via(block, risers["TAIL"], tail, "Metal2", "Metal3")
 
-    # bring the inputs and output out on the left edge
-    block.pin("Metal2", "FB", 0.0, gates[0]["FB"] - TRACK, columns[0], gates[0]["FB"] + TRACK)
-    block.pin("Metal2", "GATE", 0.0, drains[0]["GATE"] - TRACK, columns[1], drains[0]["GATE"] + TRACK)
-    return risers, {"VREFI": gates[0]["VREFI"], "DIODE": drains[1]["DIODE"], "GATE": drains[1]["GATE"], "TAIL": tail}
+    # hold DX and CC low in power-down, sources up to the ring and gates on the enable column
+    switches = {"CC": 26.5, "DX": 29.0}
+    y = buffer + 0.6
+    for net, x in switches.items():
+        switch = Mos(block, "nmos", 0.5, 0.13, x, y, rotation=90)
+        tap(block, switch.strip(0), sources[net])
+        source = switch.strip(1)
+        if net == "CC":
+            line(block, "Metal1", source.x, source.y, source.x, EA_RING_TOP - 0.25)
+        else:
+            line(block, "Metal1", source.x, source.y, EA_WIDTH - 0.25, source.y)
+        via(block, switch.gates[0].x, switch.gates[0].y, "Metal1", "Metal3")
+        line(block, "Metal2", columns[1], sources[net], source.x, sources[net], TRACK)
+    enable = switch.gates[0].y
+    line(block, "Metal3", min(switches.values()) - 0.38, enable, EA_ENABLE, enable)
+    line(block, "Metal2", 0.0, sources["CC"], columns[1], sources["CC"], TRACK)
+
+    # bring the inputs and outputs out on the left edge
+    block.pin("Metal2", "FB", 0.0, gates[0]["FB"] - TRACK, span[0], gates[0]["FB"] + TRACK)
+    block.pin("Metal2", "GATE", 0.0, outputs["GATE"] - TRACK, span[0], outputs["GATE"] + TRACK)
+    block.pin("Metal2", "CC", 0.0, sources["CC"] - TRACK, span[0], sources["CC"] + TRACK)
+    return risers, {"VREFI": outputs["VREFI"], "DIODE": outputs["DIODE"], "GATE": outputs["GATE"], "TAIL": tail,
+                    "ENABLE": enable}
 
 
 def draw_load(block, bottom, risers, starts):
@@ -290,51 +360,132 @@ def draw_load(block, bottom, risers, starts):
     block.pin("Metal1", "VDD", EA_WELL_MARGIN, EA_TOP_RAIL[0] + 0.2, EA_WIDTH - EA_WELL_MARGIN, EA_TOP_RAIL[1] - 0.2)
 
 
-def draw_tails(block, riser):
-    """Tail mirrors turned on their side in one row, with the adaptive cap device beside them."""
-    bottom, pitch, first = 2.0, 2.0, 1.4
-    tracks = {"TAIL": 7.23, "ISNS": 7.83, "IB": 8.43, "CAP": 1.45, "VSS": EA_RAIL / 2}
-    ends = {net: [] for net in tracks}
+def draw_tails(block, top):
+    """Adaptive tail, fixed mirror and adaptive cap in bands down from top, each band on its own Metal2 tracks."""
+    tracks = {}
+    ends = {}
 
-    # place the fingers, each dummy shorted to the rail
-    for column, unit in enumerate(EA_TAILS):
-        finger = Mos(block, "nmos", 1, 4, first + pitch * column, bottom, rotation=90)
+    def track(net, y, *xs):
+        tracks.setdefault(net, []).append(y)
+        ends.setdefault((net, y), []).extend(xs)
+
+    # adaptive tail rows, tracks above each row and its sources on a track below it
+    width, length = EA_ADAPTIVE_UNIT
+    first = 1.1
+    levels = []
+    y = top
+    for row in reversed(range(len(EA_ADAPTIVE))):
+        above = {"ISNS": y + 0.38, "TAIL": y + 0.98}
+        below = {"CAP": y - width - 0.6, "SD": y - width - 1.2}
+        levels.append((y - width, above, below))
+        y -= width + (2.78 if row == 1 else 2.18)
+    for row, (bottom, above, below) in enumerate(reversed(levels)):
+        for column, unit in enumerate(EA_ADAPTIVE[row]):
+            finger = Mos(block, "nmos", width, length, first + EA_ADAPTIVE_PITCH * column, bottom)
+            if unit == "D":
+                finger.cover()
+                edge = 0.0 if column == 0 else EA_WIDTH
+                block.box("Metal1", min(edge, finger.box.left), bottom + 3.5, max(edge, finger.box.right), bottom + 4.5)
+                continue
+            drain, gate, source = ADAPTIVE_NETS[unit]
+            tap(block, finger.strip(1), above[drain])
+            tap(block, finger.gates[0], above[gate])
+            tap(block, finger.strip(0), below[source])
+            track(drain, above[drain], finger.strip(1).x)
+            track(gate, above[gate], finger.gates[0].x)
+            track(source, below[source], finger.strip(0).x)
+    adaptive_bottom = levels[-1][0]
+
+    # fixed mirror on its side, sources down to a tie strip
+    width, length = EA_MIRROR_UNIT
+    bottom = adaptive_bottom - 2.35 - length - 0.68
+    strip = bottom - 1.7
+    above = {"TAIL": bottom + length + 0.68 + 0.55, "IB": bottom + length + 0.68 + 1.15}
+    for column, unit in enumerate(EA_MIRROR):
+        finger = Mos(block, "nmos", width, length, 1.4 + 2.0 * column, bottom, rotation=90)
         if unit == "D":
-            finger.cover(pya.DBox(finger.box.left, EA_RAIL, finger.box.right, EA_RAIL))
+            finger.cover(pya.DBox(finger.box.left, strip + 0.25, finger.box.right, strip + 0.25))
             continue
-        drain, gate, source = TAIL_NETS[unit]
-        tap(block, finger.strip(1), tracks[drain])
-        tap(block, finger.gates[0], tracks[gate])
-        ends[drain].append(finger.strip(1).x)
-        ends[gate].append(finger.gates[0].x)
-        if source == "VSS":
-            line(block, "Metal1", finger.strip(0).x, finger.strip(0).y, finger.strip(0).x, tracks["VSS"])
-        else:
-            tap(block, finger.strip(0), tracks[source])
-            ends[source].append(finger.strip(0).x)
+        drain, gate = MIRROR_NETS[unit]
+        tap(block, finger.strip(1), above[drain])
+        tap(block, finger.gates[0], above[gate])
+        track(drain, above[drain], finger.strip(1).x)
+        track(gate, above[gate], finger.gates[0].x)
+        line(block, "Metal1", finger.strip(0).x, finger.strip(0).y, finger.strip(0).x, strip + 0.25)
+    ties(block, "ptap1", 0.0, strip, EA_WIDTH, strip + 0.5)
 
-    # place the cap device, sources down to the rail and drains onto the CAP track
-    cap = Mos(block, "nmos", 24, 4, 19.2, bottom, ng=3)
-    for index, strip in enumerate(cap.strips):
-        if index % 2:
-            tap(block, strip.center(), tracks["CAP"])
-            ends["CAP"].append(strip.center().x)
-        else:
-            line(block, "Metal1", strip.center().x, strip.center().y, strip.center().x, tracks["VSS"])
-    block.box("Metal1", cap.gates[0].x - PAD, cap.gates[0].y - PAD, cap.gates[-1].x + PAD, cap.gates[0].y + PAD)
-    tap(block, cap.gates[0], tracks["IB"])
-    ends["IB"].append(cap.gates[0].x)
+    # adaptive cap halves around XMSD, sources down to the rail and drains up onto CAP and SD
+    width, length = EA_CAP_FINGER
+    pitch = length + 0.38
+    half = EA_CAP_HALF * pitch + 0.3
+    single = length + 0.68
+    row = [("D", single), ("C", half), ("S", single), ("C", half), ("D", single)]
+    x = (EA_WIDTH - sum(size for _, size in row) - 0.4 * (len(row) - 1)) / 2
+    top = strip - 2.0
+    bottom = top - width
+    rail = bottom - 1.2
+    above = {"IB": top + 0.38, "CAP": top + 0.98, "SD": top + 1.58}
+    gates = []
+    for unit, size in row:
+        fingers = EA_CAP_HALF if unit == "C" else 1
+        device = Mos(block, "nmos", width * fingers, length, x, bottom, ng=fingers)
+        x += size + 0.4
+        if unit == "D":
+            device.cover(pya.DBox(device.box.left + 0.07, rail, device.box.right - 0.07, rail))
+            continue
+        drain = "CAP" if unit == "C" else "SD"
+        for index, part in enumerate(device.strips):
+            point = part.center()
+            if index % 2:
+                tap(block, point, above[drain])
+                track(drain, above[drain], point.x)
+            else:
+                line(block, "Metal1", point.x, point.y, point.x, rail + 0.4)
+        for gate in device.gates:
+            via(block, gate.x, gate.y)
+            gates.append(gate.x)
+    track("IB", above["IB"], *gates)
+    ties(block, "ptap1", 0.0, rail, EA_WIDTH, rail + EA_RAIL)
+    block.pin("Metal1", "VSS", 0.0, rail + 0.2, EA_WIDTH, rail + EA_RAIL - 0.2)
 
-    # run the tracks, and carry the bias inputs to the left edge and the switches
-    ends["TAIL"].append(riser)
-    via(block, riser, tracks["TAIL"], "Metal2", "Metal3")
+    # tie the left and right edges from the rail to the pair's ring
+    for x in (0.0, EA_WIDTH - 0.5):
+        ties(block, "ptap1", x, rail + EA_RAIL, x + 0.5, strip)
+        ties(block, "ptap1", x, strip + 0.5, x + 0.5, top_of(levels) + 1.4)
+
+    # hold SD low in power-down, drain on the SD column, gate out to the enable column
+    switch = Mos(block, "nmos", 0.5, 0.13, EA_JOINS["SD"] - 0.25, strip + 1.3, rotation=90, mirror=True)
+    via(block, switch.strip(0).x, switch.strip(0).y, "Metal1", "Metal3")
+    source = switch.strip(1)
+    route(block, "Metal1", [(source.x, source.y), (source.x, source.y + 0.7), (EA_WIDTH - 0.25, source.y + 0.7)])
+    gate = switch.gates[0]
+    via(block, gate.x, gate.y, "Metal1", "Metal3")
+    line(block, "Metal3", gate.x, gate.y, EA_ENABLE, gate.y)
+    enable = gate.y
+
+    # join each net's tracks on its Metal3 column, and bring IB and ISNS out on the left edge
+    joins = dict(EA_JOINS, TAIL=EA_TAIL_RISER)
+    for net, x in joins.items():
+        levels_of = tracks[net]
+        for y in levels_of:
+            ends[(net, y)].append(x)
+            via(block, x, y, "Metal2", "Metal3")
+        line(block, "Metal3", x, min(levels_of), x, max(levels_of))
+    line(block, "Metal3", EA_JOINS["SD"], switch.strip(0).y, EA_JOINS["SD"], max(tracks["SD"]))
+    risers = {"IB": max(tracks["IB"]), "ISNS": max(tracks["ISNS"])}
     for net, x in EA_BIAS_RISERS.items():
-        ends[net] += [0.0, x]
-        via(block, x, tracks[net], "Metal2", "Metal4")
-        block.pin("Metal2", net, 0.0, tracks[net] - TRACK, 0.6, tracks[net] + TRACK)
-    for net in ("TAIL", "ISNS", "IB", "CAP"):
-        line(block, "Metal2", min(ends[net]) - PAD, tracks[net], max(ends[net]) + PAD, tracks[net], TRACK)
-    return tracks
+        ends[(net, risers[net])].append(x)
+        via(block, x, risers[net], "Metal2", "Metal4")
+        ends[(net, risers[net])].append(0.0)
+        block.pin("Metal2", net, 0.0, risers[net] - TRACK, 0.6, risers[net] + TRACK)
+    for (net, y), xs in ends.items():
+        line(block, "Metal2", min(xs) - PAD, y, max(xs) + PAD, y, TRACK)
+    return {"TAIL": max(tracks["TAIL"]), "IB": risers["IB"], "ISNS": risers["ISNS"], "ENABLE": enable}
+
+
+def top_of(levels):
+    """The top edge of the adaptive tail's upper row."""
+    return levels[0][0] + EA_ADAPTIVE_UNIT[0]
 
 
 def draw_logic(block):
@@ -506,20 +657,24 @@ def draw_reference(block, outputs, switches, rs1, tails, pair_vrefi):
 def draw_ldo_ea():
     block = Block("ldo_ea")
 
-    # run the substrate rail along the bottom and up the left edge to the pair's ring
-    ties(block, "ptap1", 0.0, 0.0, EA_WIDTH, EA_RAIL)
-    ties(block, "ptap1", 0.0, EA_RAIL, 0.5, 11.2)
-    block.pin("Metal1", "VSS", 0.0, 0.2, EA_WIDTH, EA_RAIL - 0.2)
-
-    risers, starts = draw_pair(block, 11.2)
-    tails = draw_tails(block, risers["TAIL"])
+    # draw the pair under the mirror, and the tail bands below it
+    bottom = EA_RING_TOP - 19.7
+    risers, starts = draw_pair(block, bottom)
+    tails = draw_tails(block, bottom - 1.4)
     line(block, "Metal3", risers["TAIL"], tails["TAIL"], risers["TAIL"], starts["TAIL"])
     draw_load(block, 21.6, risers, starts)
     outputs, switches, rs1 = draw_logic(block)
     draw_reference(block, outputs, switches, rs1, tails, starts["VREFI"])
 
+    # carry the enable over the bias risers and down the right edge to the power-down switches
+    enable = outputs["ENB"]
+    via(block, enable, EA_ENABLE_CROSSING, "Metal3", "Metal4")
+    line(block, "Metal4", enable, EA_ENABLE_CROSSING, EA_ENABLE, EA_ENABLE_CROSSING)
+    via(block, EA_ENABLE, EA_ENABLE_CROSSING, "Metal3", "Metal4")
+    line(block, "Metal3", EA_ENABLE, tails["ENABLE"] - WIRE, EA_ENABLE, EA_ENABLE_CROSSING)
+
     # run the ground spine up the right edge to the logic
-    ties(block, "ptap1", EA_WIDTH - 0.5, 20.0, EA_WIDTH, 36.6)
+    ties(block, "ptap1", EA_WIDTH - 0.5, EA_RING_TOP, EA_WIDTH, 36.6)
     return block
 
 

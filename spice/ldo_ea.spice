@@ -37,7 +37,7 @@ XM4D GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 * It sets the light-load bandwidth (about 2 MHz), which must stay a third of the full-load one.
 XMB1 IB IB VSS VSS sg13_lv_nmos w=1u l=4u
 XMB2 IB IB VSS VSS sg13_lv_nmos w=1u l=4u
-XMT TAIL IB VSS VSS sg13_lv_nmos w=2u l=4u
+XMT TAIL IB VSS VSS sg13_lv_nmos w=2u l=4u ng=2
 
 * adaptive tail, k = 8 copies of the sense diode
 * 8u/4u units, so that each copy carries within 5 % of the sense current at 2 mA (6.6 uA) with TAIL
