@@ -178,8 +178,8 @@ slack of 14.78 ns for setup and 0.070 ns for hold over the slow and fast corners
 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| ldo_ea | 32.9 | 43.0 | 1414 |
-| ldo_pass | 89.7 | 27.5 | 2475 |
+| ldo_ea | 33.1 | 91.2 | 3013 |
+| ldo_pass | 108.7 | 46.9 | 5093 |
 | ldo_div | 242.3 | 7.7 | 1865 |
 | kreslo_seq | 121.2 | 121.2 | 14685 |
 
