@@ -74,6 +74,7 @@ EA_PAIR = (1.5, 2.0)
 EA_BUFFER = (6.0, 2.0)
 EA_BUFFER_ROW = "ABBA"
 EA_PAIR_PITCH = 3.2
+EA_PAIR_HEIGHT = 2 * EA_PAIR[0] + EA_BUFFER[0] + 10.7
 
 # Pair finger nets
 PAIR_DRAIN = {"A": "DX", "B": "CC"}
@@ -658,7 +659,7 @@ def draw_ldo_ea():
     block = Block("ldo_ea")
 
     # draw the pair under the mirror, and the tail bands below it
-    bottom = EA_RING_TOP - 19.7
+    bottom = EA_RING_TOP - EA_PAIR_HEIGHT
     risers, starts = draw_pair(block, bottom)
     tails = draw_tails(block, bottom - 1.4)
     line(block, "Metal3", risers["TAIL"], tails["TAIL"], risers["TAIL"], starts["TAIL"])
