@@ -127,6 +127,122 @@ class Sweeps(unittest.TestCase):
             self.assertIs(records.worst(order, "line_reg", +1), high)
 
 
+def pass_tables(order=1, gm=25e-3, gds=3e-3, gm_sense=80e-6):
+    """Gate sweeps of a square-law pass with the given gm, gds and sense gm where it carries 2 mA at
+    a gate of 0.55 V and VOUT of 0.9 V, taken in the given order (1 rising, -1 falling)."""
+    gate = np.arange(0, 1.4 + 1e-9, 0.5e-3)[::order]
+    overdrive = 2 * 2e-3 / gm
+    lam = gds / 2e-3
+
+    def current(vout, scale=1.0):
+        drive = np.maximum(overdrive + 0.55 - gate, 0)
+        return scale * 2e-3 * (drive / overdrive) ** 2 * (1 + lam * (0.9 - vout))
+
+    def table(vout):
+        return {"v-sweep": list(gate), "i(vo)": list(current(vout)),
+                "i(vsn)": list(current(vout, gm_sense / gm)), "v(vdd)": list(1.08 - current(vout)),
+                "i(vg)": list(np.full(len(gate), 0.4e-9))}
+    return table(0.9), table(0.895), table(0.905)
+
+
+def amplifier_tables(order=1, a_ea=20.0, gm_ea=100e-6, r_sense=15e3, a_supply=0.9, isense=5e-6):
+    """Feedback sweeps of a linear amplifier that holds GATE at 0.55 V with FB at 0.749 V, in the
+    given order, with its diode at 0.6 V."""
+    feedback = np.arange(0.72, 0.78 + 1e-9, 0.1e-3)[::order]
+
+    def gate(sense=0.0, supply=0.0):
+        return 0.55 + a_ea * (feedback - 0.749) - r_sense * sense + a_supply * supply
+
+    def table(values):
+        return {"v-sweep": list(feedback), "v(gate)": list(values)}
+    middle = {**table(gate()), "i(vgh)": list(gm_ea * (feedback - 0.749)),
+              "v(xopen.xea.diode)": list(np.full(len(feedback), 0.6))}
+    step = 0.05 * isense
+    sides = {"sense_low": table(gate(-step)), "sense_high": table(gate(step)),
+             "supply_low": table(gate(supply=-10e-3)), "supply_high": table(gate(supply=10e-3))}
+    return middle, sides
+
+
+class Extraction(unittest.TestCase):
+
+    def test_pass_known_answer(self):
+        print("model: gm, gds and sense gm of a known pass, rising and falling sweeps", flush=True)
+        for order in (1, -1):
+            found = sweep.pass_at_current(*pass_tables(order), 2e-3, 5e-3, 2e-3, "known pass")
+            self.assertAlmostEqual(found["gate"], 0.55, places=9)
+            self.assertAlmostEqual(found["gm_pass"] / 25e-3, 1.0, places=4)
+            self.assertAlmostEqual(found["gds_pass"] / 3e-3, 1.0, places=9)
+            self.assertAlmostEqual(found["gm_sense"] / 80e-6, 1.0, places=4)
+            self.assertAlmostEqual(found["isense"], 2e-3 * 80e-6 / 25e-3, places=12)
+            self.assertAlmostEqual(found["vdd_pin"], 1.078, places=9)
+
+    def test_pass_at_held_gate(self):
+        print("model: the pass's currents at a held gate", flush=True)
+        for order in (1, -1):
+            found = sweep.pass_at_gate(pass_tables(order)[0], 0.55, "held pass")
+            self.assertAlmostEqual(found["current"], 2e-3, places=9)
+            self.assertAlmostEqual(found["gate_leakage"], 0.4e-9, places=15)
+
+    def test_amplifier_known_answer(self):
+        print("model: A_EA, gm_EA, r_sense and a_dd of a known amplifier, both orders", flush=True)
+        for order in (1, -1):
+            middle, sides = amplifier_tables(order)
+            found = sweep.amplifier_at_gate(middle, sides, 0.55, 5e-6, 0.05, 10e-3, 0.25e-3,
+                                            "known amplifier")
+            self.assertAlmostEqual(found["feedback"], 0.749, places=9)
+            self.assertAlmostEqual(found["a_ea"], 20.0, places=6)
+            self.assertAlmostEqual(found["gm_ea"], 100e-6, places=12)
+            self.assertAlmostEqual(found["r_sense"], 15e3, places=3)
+            self.assertAlmostEqual(found["a_supply"], 0.9, places=6)
+            self.assertAlmostEqual(sweep.balanced_gate(middle, "known amplifier"), 0.6, places=9)
+            self.assertAlmostEqual(sweep.feedback_for_gate(middle, 0.6, "known amplifier"),
+                                   0.749 + 0.05 / 20, places=9)
+
+    def test_sign_convention(self):
+        print("model: a pass current read into the pass, not out of it, fails", flush=True)
+        middle, low, high = pass_tables()
+        for table in (middle, low, high):
+            table["i(vo)"] = [-value for value in table["i(vo)"]]
+        with self.assertRaisesRegex(sweep.SweepError, "positive"):
+            sweep.pass_at_current(middle, low, high, -2e-3, 5e-3, 2e-3, "reversed pass")
+
+    def test_amplifier_sign_convention(self):
+        print("model: an amplifier whose GATE falls with FB fails", flush=True)
+        with self.assertRaisesRegex(sweep.SweepError, "A_EA"):
+            sweep.amplifier_at_gate(*amplifier_tables(a_ea=-20.0), 0.55, 5e-6, 0.05, 10e-3,
+                                    0.25e-3, "inverted amplifier")
+
+    def test_missing_column(self):
+        print("model: a sweep without its sense column fails by name", flush=True)
+        middle, low, high = pass_tables()
+        del middle["i(vsn)"]
+        with self.assertRaisesRegex(sweep.SweepError, r"no column i\(vsn\)"):
+            sweep.pass_at_current(middle, low, high, 2e-3, 5e-3, 2e-3, "pass")
+
+    def test_missing_side_sweep(self):
+        print("model: an amplifier without its supply sweep fails by name", flush=True)
+        middle, sides = amplifier_tables()
+        del sides["supply_high"]
+        with self.assertRaisesRegex(sweep.SweepError, "no supply_high sweep"):
+            sweep.amplifier_at_gate(middle, sides, 0.55, 5e-6, 0.05, 10e-3, 0.25e-3, "amplifier")
+
+    def test_garbled_column(self):
+        print("model: a garbled or non-finite value fails, never reads as zero", flush=True)
+        for bad, message in (("0.5e-3x", "not a number"), (float("nan"), "not finite")):
+            middle, sides = amplifier_tables()
+            middle["i(vgh)"][300] = bad
+            with self.assertRaisesRegex(sweep.SweepError, message):
+                sweep.amplifier_at_gate(middle, sides, 0.55, 5e-6, 0.05, 10e-3, 0.25e-3,
+                                        "amplifier")
+
+    def test_short_column(self):
+        print("model: columns of different lengths fail", flush=True)
+        middle, low, high = pass_tables()
+        low["i(vo)"] = low["i(vo)"][:-1]
+        with self.assertRaisesRegex(sweep.SweepError, "differ in length"):
+            sweep.pass_at_current(middle, low, high, 2e-3, 5e-3, 2e-3, "pass")
+
+
 class Parsing(unittest.TestCase):
 
     def test_table(self):
