@@ -8,11 +8,12 @@
 .csparam supply_step={supply_step}
 
 * amplifier with its bias and power-good comparator, enabled and released as in the macro
+* CC stays inside the fixture, as Cc carries no DC current
 .subckt ea_fixture VDD VREF FB PGTAP GATE ISNS
 XEN en VDD VDD 0 tb_ctl
 XCL clamp_n VDD VDD 0 tb_ctl
 XBIAS VDD 0 en ib_ea ib_pg ldo_bias
-XEA VDD 0 en clamp_n pg ib_ea VREF FB GATE ISNS ldo_ea
+XEA VDD 0 en clamp_n pg ib_ea VREF FB GATE ISNS cc ldo_ea
 XPG VDD 0 en ib_pg VREF PGTAP pg ldo_pg
 XPGL pgbuf pg VDD 0 sg13g2_buf_2
 .ends

@@ -15,11 +15,15 @@ VPT pgtap 0 {pgtap}
 XEN en vdd vdd 0 tb_ctl
 XCL clamp_n vdd vdd 0 tb_ctl
 XBIAS vdd 0 en ib_ea ib_pg ldo_bias
-XEA vdd 0 en clamp_n pg ib_ea vref fb gate isns ldo_ea
+XEA vdd 0 en clamp_n pg ib_ea vref fb gate isns cc ldo_ea
 XPG vdd 0 en ib_pg vref pgtap pg ldo_pg
 XPGL pgbuf pg vdd 0 sg13g2_buf_2
 ISN 0 isns {isense}
 ILK 0 gate {leakage}
+
+* Cc from CC to ground, where VOUT stands in the loop
+* Above the bottom fingers' pole the buffer's own noise reaches GATE through it, as in the macro.
+XCC cc 0 cap_cmim w=35u l=35u
 
 .control
 set wr_singlescale

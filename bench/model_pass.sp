@@ -11,14 +11,15 @@ RS vs vdd 1
 VCL cls 0 {vdd}
 XCL clamp_n cls vdd 0 tb_ctl
 
-* gate swept, output forced
+* gate swept, output forced, Cc's far plate held (it carries no DC current)
 VG gate 0 0.6
 VO vout 0 {vout}
-XPASS vdd 0 gate clamp_n isns vout ldo_pass
+VCC cc 0 0
+XPASS vdd 0 gate clamp_n isns vout cc ldo_pass
 
-* sense drain into a copy of the amplifier's sense diode (XMS, 1u/4u)
+* sense drain into a copy of the amplifier's sense diode (XMS, 8u/4u, without XMSD)
 VSN isns isns_d 0
-XSD isns_d isns_d 0 0 sg13_lv_nmos w=1u l=4u
+XSD isns_d isns_d 0 0 sg13_lv_nmos w=8u l=4u
 
 .control
 set wr_singlescale
