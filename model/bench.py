@@ -1,6 +1,5 @@
 # Kreslo model against the transistors
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -48,7 +47,9 @@ def main():
         "vout_before_en": macro["vout_before_en"],
         "pg_ratio": macro["pg_ratio"],
         "beta": p.beta,
+        "gate_held_v": op["gate_held"],
         "vos_mv": p.vos * 1e3,
+        "vout_held": p.vout_held,
         "a_ea": p.a_ea,
         "adaptive_loop": ldo.adaptive_loop_gain(p),
         "gm_ea_us": p.gm_ea * 1e6,
@@ -57,7 +58,7 @@ def main():
         "isense_ua": op["isense"] * 1e6,
         "gm_pass_ms": p.gm_pass * 1e3,
         "gds_pass_ms": p.gds_pass * 1e3,
-        "loop_gain_db": 20 * math.log10(ldo.loop_gain(p)),
+        "loop_gain": ldo.loop_gain(p),
         "ugf_mhz": ldo.unity_gain_frequency(p) / 1e6,
         "load_reg_mv_per_ma": ldo.load_regulation(p),
         "line_reg_mv_per_v": ldo.line_regulation(p) * 1e3,

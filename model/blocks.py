@@ -5,17 +5,21 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import ngspice, sweep
 from .ldo import VREF, Parameters
-from .sweep import crossing, slope_at, value_at
 
 # Steps of the finite differences: output, sense current (relative), supply
 OUTPUT_STEP = 5e-3
 SENSE_STEP = 0.05
 SUPPLY_STEP = 10e-3
 
-# Feedback sweep of the amplifier bench, which must match bench/model_ea.sp
+# Sweep steps, which must match bench/model_pass.sp and bench/model_ea.sp, and the fit windows
+GATE_WINDOW = 2e-3
 FEEDBACK_STEP = 0.1e-3
+FEEDBACK_WINDOW = 2.5 * FEEDBACK_STEP
+
+# Inner nodes of the amplifier bench
+PROBES = ["v(xopen.xea.diode)", "v(xopen.xea.tail)", "v(vref)", "v(xopen.xea.vrefi)"]
 
 # The divider is read at the specification's output
 VOUT_NOMINAL = 0.9
@@ -41,71 +45,77 @@ def divider(corner, vout):
             "noise": np.array(noise["onoise_spectrum"])}
 
 
-def pass_array(corner, tag, vdd, vout, currents):
-    """Gate voltage, gm, gds and sense current where the pass carries each of the currents."""
+def pass_sweeps(corner, tag, vdd, vout):
+    """The pass bench's gate sweeps at the output and a step either side of it."""
     folder, _ = corner.run("model_pass.sp", tag, vdd=vdd, vout=vout, step=OUTPUT_STEP)
     columns = ["v-sweep", "i(vo)", "i(vsn)", "v(vdd)"]
-    middle = ngspice.table(folder / "pass_mid.txt", columns + ["i(vg)"])
-    low = ngspice.table(folder / "pass_low.txt", columns)
-    high = ngspice.table(folder / "pass_high.txt", columns)
-    gate = np.array(middle["v-sweep"])
+    return (ngspice.table(folder / "pass_mid.txt", columns + ["i(vg)"]),
+            ngspice.table(folder / "pass_low.txt", columns),
+            ngspice.table(folder / "pass_high.txt", columns))
+
+
+def pass_array(tables, currents):
+    """Gate voltage, gm, gds and sense current where the pass carries each of the currents."""
     points = []
     for current in currents:
-        what = f"pass at {current * 1e3:.4g} mA"
-        gate_op = crossing(gate, middle["i(vo)"], current, what)
-        window = 2e-3
-        low_current = value_at(gate, low["i(vo)"], gate_op, what)
-        high_current = value_at(gate, high["i(vo)"], gate_op, what)
-        points.append({
-            "gate": gate_op,
-            "gm_pass": -slope_at(gate, middle["i(vo)"], gate_op, window, what),
-            "gds_pass": (low_current - high_current) / (2 * OUTPUT_STEP),
-            "isense": value_at(gate, middle["i(vsn)"], gate_op, what),
-            "gm_sense": -slope_at(gate, middle["i(vsn)"], gate_op, window, what),
-            "vdd_pin": value_at(gate, middle["v(vdd)"], gate_op, what),
-            "gate_leakage": value_at(gate, middle["i(vg)"], gate_op, what),
-        })
+        found = sweep.pass_at_current(*tables, current, OUTPUT_STEP, GATE_WINDOW,
+                                      f"pass at {current * 1e3:.4g} mA")
+        points.append({"current": current, **found})
     return points
 
 
 def pass_capacitance(corner, tag, vdd, vout, gate):
-    folder, found = corner.run("model_pass_ac.sp", tag, vdd=vdd, vout=vout, gate=gate)
-    total = ngspice.need(found, "c_gate_total", "model_pass_ac.sp")
-    miller = ngspice.need(found, "c_miller", "model_pass_ac.sp")
-    out = ngspice.need(found, "c_out_total", "model_pass_ac.sp")
-    return {"c_gate": total - miller, "c_miller": miller, "c_out": out - miller}
+    """GATE's own capacitance and its snubber, Cc, and all of VOUT with GATE and CC held."""
+    _, found = corner.run("model_pass_ac.sp", tag, vdd=vdd, vout=vout, gate=gate)
+    figures = {name: ngspice.need(found, name, "model_pass_ac.sp")
+               for name in ("c_gate_low", "g_gate_high", "c_gate_high", "c_out_total", "c_comp")}
+    return {"c_gate": figures["c_gate_high"], "r_snubber": 1 / figures["g_gate_high"],
+            "c_snubber": figures["c_gate_low"] - figures["c_gate_high"],
+            "c_comp": figures["c_comp"], "c_out": figures["c_out_total"]}
 
 
-def amplifier(corner, tag, vdd, gate, isense, pgtap, leakage):
-    """Offset, gain and the two side gains at the gate voltage that the pass needs, with the sense
-    current and the pass block's leakage into GATE fed in."""
+def amplifier_sweeps(corner, tag, vdd, gate, isense, pgtap, leakage):
+    """The amplifier bench's feedback sweeps, GATE open, and GATE held at gate for gm_EA."""
     folder, _ = corner.run("model_ea.sp", tag, vdd=vdd, gate=gate, isense=isense, pgtap=pgtap,
                            leakage=leakage, step=SENSE_STEP, supply_step=SUPPLY_STEP)
-    probes = ["v(xopen.xea.diode)", "v(xopen.xea.tail)", "v(vref)", "v(xopen.xea.vrefi)"]
-    middle = ngspice.table(folder / "ea_mid.txt", ["v-sweep", "v(gate)", "i(vgh)"] + probes)
+    middle = ngspice.table(folder / "ea_mid.txt", ["v-sweep", "v(gate)", "i(vgh)"] + PROBES)
     sides = {name: ngspice.table(folder / f"ea_{name}.txt", ["v-sweep", "v(gate)"])
              for name in ("sense_low", "sense_high", "supply_low", "supply_high")}
-    feedback = np.array(middle["v-sweep"])
+    return middle, sides
+
+
+def amplifier(corner, tag, div, tables, pas):
+    """The amplifier where it holds GATE at the pass's operating gate, and Vos and V0 at the held gate.
+
+    The held gate is the amplifier's balanced output (GATE at the mirror's diode). The amplifier is
+    run again there with the sense current and leakage that the pass gives at that gate, and the
+    pass's current there is turned into V0 through R_out."""
+    vout = VREF / div["beta"]
+    pgtap = div["tap"] * vout
+    gate, isense = pas["gate"], pas["isense"]
     what = f"amplifier at GATE {gate:.4g} V"
-    feedback_op = crossing(feedback, middle["v(gate)"], gate, what)
-    window = 2.5 * FEEDBACK_STEP
 
-    def gate_of(name):
-        return value_at(feedback, sides[name]["v(gate)"], feedback_op, f"{what}, {name}")
+    # gains at the operating gate
+    middle, sides = amplifier_sweeps(corner, f"{tag}_ea", pas["vdd_pin"], gate, isense, pgtap,
+                                     pas["gate_leakage"])
+    found = sweep.amplifier_at_gate(middle, sides, gate, isense, SENSE_STEP, SUPPLY_STEP,
+                                    FEEDBACK_WINDOW, what)
+    feedback, diode, tail, reference, inner = sweep.columns(middle, ["v-sweep"] + PROBES, what)
+    at = found["feedback"]
+    found.update(diode=sweep.value_at(feedback, diode, at, what),
+                 tail=sweep.value_at(feedback, tail, at, what),
+                 reference_drop=sweep.value_at(feedback, reference - inner, at, what))
 
-    sense_span = 2 * SENSE_STEP * isense
-    return {
-        "vos": feedback_op - VREF,
-        "a_ea": slope_at(feedback, middle["v(gate)"], feedback_op, window, what),
-        "gm_ea": slope_at(feedback, middle["i(vgh)"], feedback_op, window, what),
-        "r_sense": (gate_of("sense_low") - gate_of("sense_high")) / sense_span,
-        "a_supply": (gate_of("supply_high") - gate_of("supply_low")) / (2 * SUPPLY_STEP),
-        "feedback": feedback_op,
-        "diode": value_at(feedback, middle["v(xopen.xea.diode)"], feedback_op, what),
-        "tail": value_at(feedback, middle["v(xopen.xea.tail)"], feedback_op, what),
-        "reference_drop": value_at(feedback, np.array(middle["v(vref)"])
-                                   - np.array(middle["v(xopen.xea.vrefi)"]), feedback_op, what),
-    }
+    # offset and output with GATE held at the balanced output
+    held = sweep.balanced_gate(middle, f"{what}, balanced output")
+    what = f"GATE held at {held:.4g} V"
+    pass_held = sweep.pass_at_gate(tables[0], held, what)
+    rerun, _ = amplifier_sweeps(corner, f"{tag}_ea_held", pas["vdd_pin"], held,
+                                pass_held["isense"], pgtap, pass_held["gate_leakage"])
+    r_out = 1 / (pas["gds_pass"] + 1 / div["r_div"])
+    found.update(gate_held=held, vos=sweep.feedback_for_gate(rerun, held, what) - VREF,
+                 vout_held=vout + (pass_held["current"] - pas["current"]) * r_out)
+    return found
 
 
 def amplifier_noise(corner, tag, vdd, feedback, isense, pgtap, leakage):
@@ -121,11 +131,12 @@ def parameters(div, pas, ea, caps=None, frequency=None, noise_ea=None):
     Without the capacitance and noise benches, the capacitances and the amplifier's density, which
     only the noise and the unity-gain frequency use, are left as NaN."""
     if caps is None:
-        caps = {"c_gate": np.nan, "c_miller": np.nan, "c_out": np.nan}
+        caps = {name: np.nan for name in ("c_gate", "r_snubber", "c_snubber", "c_comp", "c_out")}
     if frequency is None:
         frequency = div["frequency"]
         noise_ea = np.full(len(frequency), np.nan)
-    return Parameters(beta=div["beta"], r_div=div["r_div"], vos=ea["vos"], a_ea=ea["a_ea"],
+    return Parameters(beta=div["beta"], r_div=div["r_div"], vos=ea["vos"],
+                      vout_held=ea["vout_held"], a_ea=ea["a_ea"],
                       gm_ea=ea["gm_ea"], r_sense=ea["r_sense"], a_supply=ea["a_supply"],
                       gm_pass=pas["gm_pass"], gds_pass=pas["gds_pass"], gm_sense=pas["gm_sense"],
                       frequency=frequency, noise_ea=noise_ea, noise_div=div["noise"], **caps)
@@ -135,11 +146,11 @@ def operating_point(corner, vdd, iload, div, tag="op"):
     """Every parameter of the model at one supply and load, and the bench values behind them."""
     vout = VREF / div["beta"]
     current = iload + vout / div["r_div"]
-    pas = pass_array(corner, f"{tag}_pass", vdd, vout, [current])[0]
+    tables = pass_sweeps(corner, f"{tag}_pass", vdd, vout)
+    pas = pass_array(tables, [current])[0]
     pgtap = div["tap"] * vout
-    ea = amplifier(corner, f"{tag}_ea", pas["vdd_pin"], pas["gate"], pas["isense"], pgtap,
-                   pas["gate_leakage"])
-    caps = pass_capacitance(corner, f"{tag}_pass_ac", vdd, vout, pas["gate"])
+    ea = amplifier(corner, tag, div, tables, pas)
+    caps = pass_capacitance(corner, f"{tag}_pass_ac", pas["vdd_pin"], vout, pas["gate"])
     frequency, noise_ea = amplifier_noise(corner, f"{tag}_ea_noise", pas["vdd_pin"],
                                           ea["feedback"], pas["isense"], pgtap,
                                           pas["gate_leakage"])
@@ -147,3 +158,11 @@ def operating_point(corner, vdd, iload, div, tag="op"):
             np.any(np.abs(frequency / div["frequency"] - 1) > 1e-6):
         raise ngspice.SimulationError("the amplifier and divider noise runs differ in frequency")
     return parameters(div, pas, ea, caps, frequency, noise_ea), {**pas, **ea, "vout_ideal": vout}
+
+
+def static_point(corner, vdd, iload, div, tag):
+    """The model's DC parameters at one supply and load, without the capacitance and noise benches."""
+    vout = VREF / div["beta"]
+    tables = pass_sweeps(corner, f"{tag}_pass", vdd, vout)
+    pas = pass_array(tables, [iload + vout / div["r_div"]])[0]
+    return parameters(div, pas, amplifier(corner, tag, div, tables, pas))

@@ -11,7 +11,8 @@ VREF = 0.75
 class Parameters:
     beta: float           # FB over VOUT
     r_div: float          # ohm, whole divider
-    vos: float            # V, FB - VREF that holds GATE where the pass needs it at VREF/beta
+    vos: float            # V, FB - VREF that holds GATE at the held gate voltage
+    vout_held: float      # V, VOUT with GATE held at that same voltage (V0)
     a_ea: float           # GATE over FB, sense current held
     gm_ea: float          # S, amplifier output current over FB, GATE held
     r_sense: float        # ohm, fall of GATE per ampere of sense current
@@ -19,16 +20,21 @@ class Parameters:
     gm_pass: float        # S
     gds_pass: float       # S
     gm_sense: float       # S, sense finger
-    c_gate: float         # F, GATE to ground
-    c_miller: float       # F, GATE to VOUT (Cc and the pass's Cgd)
-    c_out: float          # F, VOUT to ground with the load
+    c_gate: float         # F, GATE to AC ground, the snubber left out
+    r_snubber: float      # ohm, gate snubber
+    c_snubber: float      # F, gate snubber
+    c_comp: float         # F, Cc, VOUT into CC
+    c_out: float          # F, VOUT to AC ground with GATE and CC held, Cc and the load included
     frequency: np.ndarray   # Hz
     noise_ea: np.ndarray    # V/sqrt(Hz), amplifier input-referred
     noise_div: np.ndarray   # V/sqrt(Hz), divider at FB
 
 
 def adaptive_loop_gain(p):
-    """The adaptive bias is a local positive loop: GATE down, sense current up, tail up, GATE down."""
+    """The adaptive bias is a local positive loop: GATE down, sense current up, tail up, GATE down.
+
+    Above 1 (k = 8 at full load) it makes A and T negative. The closed loop is still held by
+    1 + T = (1 - L + beta A_EA gm R_out)/(1 - L), and every closed-loop equation below holds."""
     return p.gm_sense * p.r_sense
 
 
@@ -45,11 +51,11 @@ def loop_gain(p):
 
 
 def output_voltage(p):
-    """The offset is taken at the gate voltage that the pass needs at VREF/beta, so the loop gain
-    acts on the offset alone. Multiplying VREF by T/(1 + T) as well would count the finite gain
-    twice, since the 5T's offset at the operating gate voltage already is that gain error."""
+    """The loop linearised about one held gate voltage: the amplifier needs FB = VREF + Vos to hold
+    GATE there, and the pass and divider then give V0. VOUT moves from V0 towards (VREF + Vos)/beta
+    by T/(1 + T)."""
     t = loop_gain(p)
-    return (VREF + p.vos * t / (1 + t)) / p.beta
+    return (VREF + p.vos) / p.beta * t / (1 + t) + p.vout_held / (1 + t)
 
 
 def load_regulation(p):
@@ -70,15 +76,22 @@ def line_regulation(p):
 
 
 def loop_gain_at(p, frequency):
-    """Two-stage Miller loop: amplifier output (R1, C1) and VOUT (R2, C2) with Cc between them."""
+    """Current-buffer loop broken at FB. The buffer holds CC at AC ground and hands Cc's current to
+    GATE, so the two nodes obey
+
+        Y_gate v_gate = gm_EA v_fb + s Cc v_out
+        Y_out v_out = -gm v_gate
+
+    with Y_gate = 1/R1 + s C1 + s Csn/(1 + s Rsn Csn) and Y_out = 1/R_out + s C_L, which gives
+    T = beta gm_EA gm/(Y_gate Y_out + s gm Cc). Above the output's pole GATE sees the local
+    feedback gm Cc/C_L, and where Cc outweighs C1/(gm R_out) T crosses unity near
+    beta gm_EA/(2 pi Cc). No capacitor joins GATE and VOUT, so there is no right-half-plane zero."""
     s = 2j * np.pi * np.asarray(frequency)
     r1 = amplifier_gain(p) / p.gm_ea
-    r2 = output_resistance(p)
-    c1, c2, cc = p.c_gate, p.c_out, p.c_miller
-    numerator = loop_gain(p) * (1 - s * cc / p.gm_pass)
-    b1 = r1 * (c1 + cc) + r2 * (c2 + cc) + p.gm_pass * r1 * r2 * cc
-    b2 = r1 * r2 * (c1 * c2 + cc * (c1 + c2))
-    return numerator / (1 + s * b1 + s * s * b2)
+    snubber = s * p.c_snubber / (1 + s * p.r_snubber * p.c_snubber)
+    y_gate = 1 / r1 + s * p.c_gate + snubber
+    y_out = 1 / output_resistance(p) + s * p.c_out
+    return p.beta * p.gm_ea * p.gm_pass / (y_gate * y_out + s * p.gm_pass * p.c_comp)
 
 
 def unity_gain_frequency(p):

@@ -4,7 +4,6 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from . import blocks, ldo, ngspice
 from .bench import NOISE_BAND, environment, transistors
@@ -37,20 +36,18 @@ def grid():
 def regulation(corner, div):
     """The model at every grid point, one pass sweep for each supply."""
     vout = ldo.VREF / div["beta"]
-    pgtap = div["tap"] * vout
     points = []
     for vdd in SUPPLIES:
         loads = [load for supply, load in grid() if supply == vdd]
         currents = [load + vout / div["r_div"] for load in loads]
-        tag = f"pass_{vdd:.2f}"
-        for load, pas in zip(loads, blocks.pass_array(corner, tag, vdd, vout, currents)):
-            tag = f"ea_{vdd:.2f}_{load * 1e6:.0f}u"
-            ea = blocks.amplifier(corner, tag, pas["vdd_pin"], pas["gate"], pas["isense"], pgtap,
-                                  pas["gate_leakage"])
+        tables = blocks.pass_sweeps(corner, f"pass_{vdd:.2f}", vdd, vout)
+        for load, pas in zip(loads, blocks.pass_array(tables, currents)):
+            ea = blocks.amplifier(corner, f"{vdd:.2f}_{load * 1e6:.0f}u", div, tables, pas)
             p = blocks.parameters(div, pas, ea)
             points.append({"vdd": vdd, "iload": load, "vout": ldo.output_voltage(p),
                            "line_reg": ldo.line_regulation(p), "load_reg": ldo.load_regulation(p),
-                           "loop_gain_db": 20 * np.log10(ldo.loop_gain(p)), "vos": p.vos,
+                           "loop_gain": ldo.loop_gain(p), "vos": p.vos,
+                           "vout_held": p.vout_held, "gate_held": ea["gate_held"],
                            "a_ea": p.a_ea, "adaptive_loop": ldo.adaptive_loop_gain(p),
                            "gm_pass": p.gm_pass, "gds_pass": p.gds_pass, "gate": pas["gate"]})
     return points

@@ -19,10 +19,11 @@ CASES = ROOT / "tests" / "cases" / "model"
 
 def parameters(**changes):
     """A set worked by hand: A_eff = 21/(1 - 0.3) = 30, R_out = 500 ohm, T = 0.8 x 30 x 20m x 500 = 240."""
-    values = dict(beta=0.8, r_div=100e3, vos=-4e-3, a_ea=21.0, gm_ea=50e-6, r_sense=5e3,
-                  a_supply=0.9, gm_pass=20e-3, gds_pass=1.99e-3, gm_sense=60e-6, c_gate=0.3e-12,
-                  c_miller=1e-12, c_out=21e-12, frequency=np.logspace(1, 6, 101),
-                  noise_ea=np.full(101, 40e-9), noise_div=np.full(101, 30e-9))
+    values = dict(beta=0.8, r_div=100e3, vos=-4e-3, vout_held=0.9, a_ea=21.0, gm_ea=50e-6,
+                  r_sense=5e3, a_supply=0.9, gm_pass=20e-3, gds_pass=1.99e-3, gm_sense=60e-6,
+                  c_gate=0.3e-12, r_snubber=16e3, c_snubber=2.6e-12, c_comp=1e-12, c_out=22e-12,
+                  frequency=np.logspace(1, 6, 101), noise_ea=np.full(101, 40e-9),
+                  noise_div=np.full(101, 30e-9))
     values.update(changes)
     return ldo.Parameters(**values)
 
@@ -38,15 +39,33 @@ class Equations(unittest.TestCase):
         self.assertAlmostEqual(ldo.loop_gain(p), 240.0, places=9)
 
     def test_output_voltage(self):
-        # (0.75 - 0.004 x 240/241)/0.8
-        print("model: output voltage by hand, 0.932520747 V", flush=True)
-        self.assertAlmostEqual(ldo.output_voltage(parameters()), 0.9325207469, places=9)
+        # 0.746/0.8 x 240/241 + 0.9/241
+        print("model: output voltage by hand, 0.932365145 V", flush=True)
+        self.assertAlmostEqual(ldo.output_voltage(parameters()), 0.9323651452, places=9)
 
     def test_offset_sign(self):
         print("model: a positive offset raises the output", flush=True)
         up = ldo.output_voltage(parameters(vos=+4e-3))
-        self.assertAlmostEqual(up, (0.75 + 0.004 * 240 / 241) / 0.8, places=12)
+        self.assertAlmostEqual(up, 0.754 / 0.8 * 240 / 241 + 0.9 / 241, places=12)
         self.assertGreater(up, ldo.output_voltage(parameters()))
+
+    def test_loop_gain_of_ten(self):
+        # A_eff = 0.875/0.7 = 1.25, T = 0.8 x 1.25 x 20m x 500 = 10; VOUT sits 1/11 of the way from
+        # (VREF + Vos)/beta = 0.9375 V to V0 = 0.5 V
+        print("model: a loop gain of 10 leaves 1/11 of V0's distance, 39.773 mV", flush=True)
+        p = parameters(a_ea=0.875, vos=0.0, vout_held=0.5)
+        self.assertAlmostEqual(ldo.loop_gain(p), 10.0, places=12)
+        self.assertAlmostEqual(ldo.output_voltage(p), 0.9375 - 0.4375 / 11, places=12)
+
+        # against a loop gain of 1000
+        stiff = ldo.output_voltage(parameters(a_ea=87.5, vos=0.0, vout_held=0.5))
+        self.assertAlmostEqual(stiff - ldo.output_voltage(p), 0.4375 / 11 - 0.4375 / 1001, places=12)
+
+    def test_held_gate_drops_out(self):
+        # holding GATE 50 mV higher asks 50m/30 more of FB and gives 50m x 20m x 500 less of V0
+        print("model: the held gate drops out of a linear loop", flush=True)
+        moved = parameters(vos=-4e-3 + 0.05 / 30, vout_held=0.9 - 0.05 * 20e-3 * 500)
+        self.assertAlmostEqual(ldo.output_voltage(moved), ldo.output_voltage(parameters()), places=12)
 
     def test_load_regulation(self):
         # -500/241 ohm
@@ -73,11 +92,24 @@ class Equations(unittest.TestCase):
         self.assertAlmostEqual(ldo.output_noise(p)[0] / expected, 1.0, places=6)
 
     def test_unity_gain_frequency(self):
-        # T0/(2 pi b1), b1 = 600k x 1.3p + 500 x 22p + 20m x 600k x 500 x 1p = 6.791 us; the
-        # second pole sits near 115 MHz
-        print("model: unity-gain frequency by hand, 5.625 MHz", flush=True)
-        ugf = ldo.unity_gain_frequency(parameters())
-        self.assertAlmostEqual(ugf / (240 / (2 * np.pi * 6.791e-6)), 1.0, delta=0.01)
+        # without the snubber T0/(2 pi b1), b1 = 600k x 0.3p + 500 x 22p + 20m x 600k x 500 x 1p
+        # = 6.191 us; the second pole sits near 500 MHz
+        print("model: unity-gain frequency by hand, 6.170 MHz", flush=True)
+        ugf = ldo.unity_gain_frequency(parameters(c_snubber=0.0))
+        self.assertAlmostEqual(ugf / (240 / (2 * np.pi * 6.191e-6)), 1.0, delta=0.01)
+
+    def test_unity_gain_frequency_of_cc(self):
+        # R_out = 5 kOhm, so C1/(gm R_out) = 3 fF is small beside Cc: beta gm_EA/(2 pi Cc) = 6.366 MHz
+        print("model: unity-gain frequency near beta gm_EA/(2 pi Cc)", flush=True)
+        ugf = ldo.unity_gain_frequency(parameters(gds_pass=0.19e-3, c_snubber=0.0))
+        self.assertAlmostEqual(ugf / (0.8 * 50e-6 / (2 * np.pi * 1e-12)), 1.0, delta=0.01)
+
+    def test_buffer_has_no_right_half_plane_zero(self):
+        # with Cc into CC the numerator is flat, so the phase falls monotonically from 0 to -180
+        print("model: the loop's phase never rises, as it would through a feedforward zero", flush=True)
+        phase = np.unwrap(np.angle(ldo.loop_gain_at(parameters(c_snubber=0.0), np.logspace(2, 10, 801))))
+        self.assertTrue(np.all(np.diff(phase) <= 1e-12))
+        self.assertGreater(phase[-1], -np.pi - 1e-6)
 
 
 class Integration(unittest.TestCase):
