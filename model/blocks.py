@@ -13,6 +13,11 @@ OUTPUT_STEP = 5e-3
 SENSE_STEP = 0.05
 SUPPLY_STEP = 10e-3
 
+# The held gate, above the operating gate
+# Far enough that V0 sits tens of mV from VREF/beta and VOUT depends on T, and near enough that the
+# amplifier's gain with the adaptive loop, which changes fast where L is near 1, holds over the step.
+HELD_STEP = 10e-3
+
 # Sweep steps, which must match bench/model_pass.sp and bench/model_ea.sp, and the fit windows
 GATE_WINDOW = 2e-3
 FEEDBACK_STEP = 0.1e-3
@@ -87,9 +92,8 @@ def amplifier_sweeps(corner, tag, vdd, gate, isense, pgtap, leakage):
 def amplifier(corner, tag, div, tables, pas):
     """The amplifier where it holds GATE at the pass's operating gate, and Vos and V0 at the held gate.
 
-    The held gate is the amplifier's balanced output (GATE at the mirror's diode). The amplifier is
-    run again there with the sense current and leakage that the pass gives at that gate, and the
-    pass's current there is turned into V0 through R_out."""
+    The amplifier is run again at the held gate with the sense current and leakage that the pass
+    gives there, and the pass's current there is turned into V0 through R_out."""
     vout = VREF / div["beta"]
     pgtap = div["tap"] * vout
     gate, isense = pas["gate"], pas["isense"]
@@ -106,8 +110,8 @@ def amplifier(corner, tag, div, tables, pas):
                  tail=sweep.value_at(feedback, tail, at, what),
                  reference_drop=sweep.value_at(feedback, reference - inner, at, what))
 
-    # offset and output with GATE held at the balanced output
-    held = sweep.balanced_gate(middle, f"{what}, balanced output")
+    # offset and output with GATE held a step above
+    held = gate + HELD_STEP
     what = f"GATE held at {held:.4g} V"
     pass_held = sweep.pass_at_gate(tables[0], held, what)
     rerun, _ = amplifier_sweeps(corner, f"{tag}_ea_held", pas["vdd_pin"], held,

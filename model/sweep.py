@@ -100,13 +100,6 @@ def pass_at_gate(middle, gate_held, what):
             "gate_leakage": value_at(gate, leakage, gate_held, what)}
 
 
-def balanced_gate(middle, what):
-    """The gate voltage at which GATE equals the mirror's diode, where the 5T has no systematic offset."""
-    feedback, gate, diode = columns(middle, ["v-sweep", "v(gate)", "v(xopen.xea.diode)"],
-                                    f"{what}, middle sweep")
-    return value_at(feedback, gate, crossing(feedback, gate - diode, 0.0, what), what)
-
-
 def feedback_for_gate(middle, gate_held, what):
     """FB that holds GATE at a voltage, from a feedback sweep (v-sweep) of the open amplifier."""
     feedback, gate = columns(middle, ["v-sweep", "v(gate)"], f"{what}, middle sweep")

@@ -179,7 +179,7 @@ def pass_tables(order=1, gm=25e-3, gds=3e-3, gm_sense=80e-6):
 
 def amplifier_tables(order=1, a_ea=20.0, gm_ea=100e-6, r_sense=15e3, a_supply=0.9, isense=5e-6):
     """Feedback sweeps of a linear amplifier that holds GATE at 0.55 V with FB at 0.749 V, in the
-    given order, with its diode at 0.6 V."""
+    given order."""
     feedback = np.arange(0.72, 0.78 + 1e-9, 0.1e-3)[::order]
 
     def gate(sense=0.0, supply=0.0):
@@ -187,8 +187,7 @@ def amplifier_tables(order=1, a_ea=20.0, gm_ea=100e-6, r_sense=15e3, a_supply=0.
 
     def table(values):
         return {"v-sweep": list(feedback), "v(gate)": list(values)}
-    middle = {**table(gate()), "i(vgh)": list(gm_ea * (feedback - 0.749)),
-              "v(xopen.xea.diode)": list(np.full(len(feedback), 0.6))}
+    middle = {**table(gate()), "i(vgh)": list(gm_ea * (feedback - 0.749))}
     step = 0.05 * isense
     sides = {"sense_low": table(gate(-step)), "sense_high": table(gate(step)),
              "supply_low": table(gate(supply=-10e-3)), "supply_high": table(gate(supply=10e-3))}
@@ -226,7 +225,6 @@ class Extraction(unittest.TestCase):
             self.assertAlmostEqual(found["gm_ea"], 100e-6, places=12)
             self.assertAlmostEqual(found["r_sense"], 15e3, places=3)
             self.assertAlmostEqual(found["a_supply"], 0.9, places=6)
-            self.assertAlmostEqual(sweep.balanced_gate(middle, "known amplifier"), 0.6, places=9)
             self.assertAlmostEqual(sweep.feedback_for_gate(middle, 0.6, "known amplifier"),
                                    0.749 + 0.05 / 20, places=9)
 
