@@ -5,7 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .ldo import VREF
 from .records import LINE_LOADS, LOAD_SUPPLIES, OUTPUT, worst
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -74,14 +73,15 @@ def agreement_table(records):
 
 
 def parameter_table(records):
-    lines = ["| Corner | Vos (mV) | A_EA | L | gm (mS) | gds (mS) | T (dB) | GATE (V) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | GATE (V) | Held gate (V) | Vos (mV) | V0 (V) | A_EA | L | gm (mS) | "
+             "gds (mS) | T |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, record in records.items():
         entry = point(record, 1.08, 2e-3)
-        lines.append(f"| {corner} | {entry['vos'] * 1e3:.2f} | {entry['a_ea']:.1f} | "
+        lines.append(f"| {corner} | {entry['gate']:.3f} | {entry['gate_held']:.3f} | "
+                     f"{entry['vos'] * 1e3:.2f} | {entry['vout_held']:.3f} | {entry['a_ea']:.1f} | "
                      f"{entry['adaptive_loop']:.3f} | {entry['gm_pass'] * 1e3:.2f} | "
-                     f"{entry['gds_pass'] * 1e3:.2f} | {entry['loop_gain_db']:.1f} | "
-                     f"{entry['gate']:.3f} |")
+                     f"{entry['gds_pass'] * 1e3:.2f} | {entry['loop_gain']:.0f} |")
     return lines
 
 
@@ -153,18 +153,6 @@ def lowest(records):
     return "The lowest model output over the grid is " + ", ".join(parts) + "."
 
 
-def counted_twice(records):
-    """How far below the transistors the form with VREF x T/(1 + T) would read, at each corner."""
-    parts = []
-    for corner, record in records.items():
-        entry = point(record, 1.08, 2e-3)
-        macro = [m for m in record["macro"] if m["vdd"] == 1.08 and m["iload"] == 2e-3][0]
-        gain = 10 ** (entry["loop_gain_db"] / 20)
-        twice = (VREF + entry["vos"]) / record["beta"] * gain / (1 + gain)
-        parts.append(f"by {(macro['vout'] - twice) * 1e3:.1f} mV at {corner}")
-    return ", ".join(parts)
-
-
 def main():
     records, missing = load_records()
     if not records:
@@ -172,7 +160,6 @@ def main():
         return 1
     text = PAGE_TEXT.format(
         revision=revision(),
-        twice=counted_twice(records),
         lowest=lowest(records),
         agreement="\n".join(agreement_table(records)),
         parameters="\n".join(parameter_table(records)),
@@ -226,17 +213,20 @@ def noise_comparison(record):
 PAGE_TEXT = """# Regulator model
 
 This page is written by `python3 -m model.report` from the records of `make model-records` on
-{revision}; edit model/report.py, not this page. Every figure marked "model" comes from the
-equations below with parameters from the block benches. Every figure marked "transistors" comes
-from ngspice on the whole macro, with ldo_ea, ldo_pass and ldo_div extracted from their layouts
-(capacitance only) and ldo_bias and ldo_pg as schematics.
+{revision}, which runs `signoff sim sweeps/model.toml model_records --corner tt,ss_cold,ff_hot
+--schematic --samples 0`; edit model/report.py, not this page. Every figure marked "model" comes
+from the equations below with parameters from the block benches. Every figure marked "transistors"
+comes from ngspice on the whole macro with every block as its schematic, since the drawn blocks do
+not have the CC port yet.
 
 ## Equations
 
-The model (model/ldo.py) linearises the loop at the point where VOUT = VREF/beta. The pass bench
-finds the gate voltage that carries the load and the divider current there, and the amplifier bench
-finds the input offset Vos that holds GATE at that voltage, with the sense current that the pass
-delivers fed into ISNS. The loop gain then only moves the gate from that point.
+The model (model/ldo.py) linearises the loop about one held gate voltage. The pass bench finds the
+gate voltage that carries the load and the divider current at VREF/beta, and its gm, gds and sense
+current there, which give the loop gain. The amplifier bench gives its gains at that gate. GATE is
+then held 10 mV higher, and the amplifier is run again with the sense current that the pass
+delivers there, which gives the offset Vos. The pass's current at the held gate, through R_out,
+gives V0, the output with GATE held.
 
 | Quantity | Equation |
 |---|---|
@@ -244,25 +234,33 @@ delivers fed into ISNS. The loop gain then only moves the gate from that point.
 | Amplifier gain in the loop | A = A_EA/(1 - L) |
 | Output resistance | R_out = 1/(gds + 1/R_div) |
 | Loop gain | T = beta A gm R_out |
-| Output voltage | VOUT = (VREF + Vos T/(1 + T))/beta |
+| Output voltage | VOUT = (VREF + Vos)/beta x T/(1 + T) + V0/(1 + T) |
 | Load regulation | dVOUT/dIload = -R_out/(1 + T) |
 | Gate tracking of VDD | k = (a_dd - L)/(1 - L) |
 | Line regulation | dVOUT/dVDD = R_out (gds + gm (1 - k))/(1 + T) |
-| Loop gain against frequency | two-stage Miller: R1 = A/gm_EA with C1 at GATE, R_out with C2 at VOUT, Cc between |
+| Gate and output nodes | Y_gate = 1/R1 + s C1 + s Csn/(1 + s Rsn Csn), R1 = A/gm_EA, and Y_out = 1/R_out + s C_L |
+| Loop gain against frequency | T(s) = beta gm_EA gm/(Y_gate Y_out + s gm Cc) |
 | Output noise | v_out = abs(T/(1 + T))/beta sqrt(v_EA^2 + v_div^2) |
 
-The familiar form VOUT = (VREF + Vos)/beta x T/(1 + T) is not used. With Vos taken at the operating
-gate voltage, the 5T's systematic offset already is the finite-gain error, and multiplying VREF by
-T/(1 + T) as well counts it twice. With the same parameters at 1.08 V and 2 mA that form would read
-below the transistors {twice}.
+The current buffer holds CC at AC ground and hands Cc's current to GATE, so no capacitor joins
+GATE and VOUT. Above the output's pole GATE sees the local feedback gm Cc/C_L, and the loop crosses
+unity near beta gm_EA/(2 pi Cc), lowered by C1/(gm R_out) beside Cc and by the snubber.
+
+The output moves with the loop gain by ((VREF + Vos)/beta - V0)/(1 + T), so the agreement with the
+transistors checks T as well as Vos. For a linear amplifier and pass the held gate drops out. The
+step of 10 mV puts V0 tens of mV from VREF/beta, and keeps the amplifier's gain with the adaptive
+loop, which changes fast where L is near 1, close to its value at the operating gate. Note that
+with k = 8 the adaptive loop L exceeds 1 at full load at tt and ff_hot, so A and T are negative
+there. The regulator is still held by the main loop, since
+1 + T = (1 - L + beta A_EA gm R_out)/(1 - L), and the equations keep their form.
 
 | Deck | Block | Parameters |
 |---|---|---|
 | bench/model_div.sp | ldo_div | beta, the 97 % tap, R_div, v_div at FB (.noise) |
-| bench/model_pass.sp | ldo_pass, ISNS into a copy of the sense diode | GATE, gm, gds, sense current and gm_sense at the load |
-| bench/model_pass_ac.sp | ldo_pass with the bench's 20 pF | C1, Cc (with Cgd) and C2 at 1 MHz |
-| bench/model_ea.sp | ldo_ea with ldo_bias and ldo_pg | Vos, A_EA, gm_EA (GATE held), r_sense, a_dd from FB sweeps |
-| bench/model_ea_noise.sp | ldo_ea with ldo_bias and ldo_pg | v_EA, input-referred at FB (.noise) |
+| bench/model_pass.sp | ldo_pass, ISNS into a copy of the sense diode, CC held | GATE, gm, gds, sense current and gm_sense at the load, and the currents at the held gate |
+| bench/model_pass_ac.sp | ldo_pass with the bench's 20 pF, VDD, VOUT and CC held | C1 and the snubber from GATE at 10 kHz and 300 MHz, Cc and C_L from VOUT at 1 MHz |
+| bench/model_ea.sp | ldo_ea with ldo_bias and ldo_pg | A_EA, gm_EA (GATE held), r_sense and a_dd from FB sweeps, then Vos at the held gate |
+| bench/model_ea_noise.sp | ldo_ea with ldo_bias and ldo_pg, a copy of Cc on CC | v_EA, input-referred at FB (.noise) |
 
 ## Agreement with the transistors
 
@@ -279,7 +277,11 @@ The main parameters at 1.08 V and 2 mA (model):
 
 The curves are the output-voltage equation at each supply and load, with the block benches rerun
 there (model). The circles are the transistors. The slopes from the regulation equations are given
-beside the slope of each curve, so the two can be compared.
+beside the slope of each curve, so the two can be compared. The model bench (`python3 -m
+model.bench`) prints the two end-to-end figures of the sign-off rows in mV, from the model and from
+the regulation bench's transient, with the model over the transistors: line regulation as VOUT at
+1.32 V less VOUT at 1.08 V at 2 mA (line_model_mv, line_tran_mv, line_ratio), and load regulation
+as VOUT at 2 mA less VOUT at 50 uA at 1.2 V (load_model_mv, load_tran_mv, load_ratio).
 
 ![Line regulation](model_line.png)
 
@@ -304,10 +306,10 @@ At the typical corner, by frequency (nV/sqrt(Hz)):
 
 {spectrum}
 
-{comparison} The model shapes only the amplifier's and the divider's densities, with a loop of two
-poles and a zero. It leaves out the pass array's channel noise, the mirror pole of the amplifier and
-any noise that reaches GATE other than through the amplifier's input, so it is least exact near the
-loop's unity-gain frequency, where the loop no longer suppresses them.
+{comparison} The model shapes only the amplifier's and the divider's densities, through the
+current-buffer loop above. It leaves out the pass array's channel noise, the mirror's pole, the
+buffer's pole at CC and any noise that reaches GATE other than through the amplifier's input, so it
+is least exact near the loop's unity-gain frequency, where the loop no longer suppresses them.
 
 ## Failures
 
