@@ -19,10 +19,11 @@ CASES = ROOT / "tests" / "cases" / "model"
 
 def parameters(**changes):
     """A set worked by hand: A_eff = 21/(1 - 0.3) = 30, R_out = 500 ohm, T = 0.8 x 30 x 20m x 500 = 240."""
-    values = dict(beta=0.8, r_div=100e3, vos=-4e-3, a_ea=21.0, gm_ea=50e-6, r_sense=5e3,
-                  a_supply=0.9, gm_pass=20e-3, gds_pass=1.99e-3, gm_sense=60e-6, c_gate=0.3e-12,
-                  c_miller=1e-12, c_out=21e-12, frequency=np.logspace(1, 6, 101),
-                  noise_ea=np.full(101, 40e-9), noise_div=np.full(101, 30e-9))
+    values = dict(beta=0.8, r_div=100e3, vos=-4e-3, vout_held=0.9, a_ea=21.0, gm_ea=50e-6,
+                  r_sense=5e3, a_supply=0.9, gm_pass=20e-3, gds_pass=1.99e-3, gm_sense=60e-6,
+                  c_gate=0.3e-12, r_snubber=16e3, c_snubber=2.6e-12, c_comp=1e-12, c_out=22e-12,
+                  frequency=np.logspace(1, 6, 101), noise_ea=np.full(101, 40e-9),
+                  noise_div=np.full(101, 30e-9))
     values.update(changes)
     return ldo.Parameters(**values)
 
@@ -38,15 +39,33 @@ class Equations(unittest.TestCase):
         self.assertAlmostEqual(ldo.loop_gain(p), 240.0, places=9)
 
     def test_output_voltage(self):
-        # (0.75 - 0.004 x 240/241)/0.8
-        print("model: output voltage by hand, 0.932520747 V", flush=True)
-        self.assertAlmostEqual(ldo.output_voltage(parameters()), 0.9325207469, places=9)
+        # 0.746/0.8 x 240/241 + 0.9/241
+        print("model: output voltage by hand, 0.932365145 V", flush=True)
+        self.assertAlmostEqual(ldo.output_voltage(parameters()), 0.9323651452, places=9)
 
     def test_offset_sign(self):
         print("model: a positive offset raises the output", flush=True)
         up = ldo.output_voltage(parameters(vos=+4e-3))
-        self.assertAlmostEqual(up, (0.75 + 0.004 * 240 / 241) / 0.8, places=12)
+        self.assertAlmostEqual(up, 0.754 / 0.8 * 240 / 241 + 0.9 / 241, places=12)
         self.assertGreater(up, ldo.output_voltage(parameters()))
+
+    def test_loop_gain_of_ten(self):
+        # A_eff = 0.875/0.7 = 1.25, T = 0.8 x 1.25 x 20m x 500 = 10; VOUT sits 1/11 of the way from
+        # (VREF + Vos)/beta = 0.9375 V to V0 = 0.5 V
+        print("model: a loop gain of 10 leaves 1/11 of V0's distance, 39.773 mV", flush=True)
+        p = parameters(a_ea=0.875, vos=0.0, vout_held=0.5)
+        self.assertAlmostEqual(ldo.loop_gain(p), 10.0, places=12)
+        self.assertAlmostEqual(ldo.output_voltage(p), 0.9375 - 0.4375 / 11, places=12)
+
+        # against a loop gain of 1000
+        stiff = ldo.output_voltage(parameters(a_ea=87.5, vos=0.0, vout_held=0.5))
+        self.assertAlmostEqual(stiff - ldo.output_voltage(p), 0.4375 / 11 - 0.4375 / 1001, places=12)
+
+    def test_held_gate_drops_out(self):
+        # holding GATE 50 mV higher asks 50m/30 more of FB and gives 50m x 20m x 500 less of V0
+        print("model: the held gate drops out of a linear loop", flush=True)
+        moved = parameters(vos=-4e-3 + 0.05 / 30, vout_held=0.9 - 0.05 * 20e-3 * 500)
+        self.assertAlmostEqual(ldo.output_voltage(moved), ldo.output_voltage(parameters()), places=12)
 
     def test_load_regulation(self):
         # -500/241 ohm
@@ -73,11 +92,24 @@ class Equations(unittest.TestCase):
         self.assertAlmostEqual(ldo.output_noise(p)[0] / expected, 1.0, places=6)
 
     def test_unity_gain_frequency(self):
-        # T0/(2 pi b1), b1 = 600k x 1.3p + 500 x 22p + 20m x 600k x 500 x 1p = 6.791 us; the
-        # second pole sits near 115 MHz
-        print("model: unity-gain frequency by hand, 5.625 MHz", flush=True)
-        ugf = ldo.unity_gain_frequency(parameters())
-        self.assertAlmostEqual(ugf / (240 / (2 * np.pi * 6.791e-6)), 1.0, delta=0.01)
+        # without the snubber T0/(2 pi b1), b1 = 600k x 0.3p + 500 x 22p + 20m x 600k x 500 x 1p
+        # = 6.191 us; the second pole sits near 500 MHz
+        print("model: unity-gain frequency by hand, 6.170 MHz", flush=True)
+        ugf = ldo.unity_gain_frequency(parameters(c_snubber=0.0))
+        self.assertAlmostEqual(ugf / (240 / (2 * np.pi * 6.191e-6)), 1.0, delta=0.01)
+
+    def test_unity_gain_frequency_of_cc(self):
+        # R_out = 5 kOhm, so C1/(gm R_out) = 3 fF is small beside Cc: beta gm_EA/(2 pi Cc) = 6.366 MHz
+        print("model: unity-gain frequency near beta gm_EA/(2 pi Cc)", flush=True)
+        ugf = ldo.unity_gain_frequency(parameters(gds_pass=0.19e-3, c_snubber=0.0))
+        self.assertAlmostEqual(ugf / (0.8 * 50e-6 / (2 * np.pi * 1e-12)), 1.0, delta=0.01)
+
+    def test_buffer_has_no_right_half_plane_zero(self):
+        # with Cc into CC the numerator is flat, so the phase falls monotonically from 0 to -180
+        print("model: the loop's phase never rises, as it would through a feedforward zero", flush=True)
+        phase = np.unwrap(np.angle(ldo.loop_gain_at(parameters(c_snubber=0.0), np.logspace(2, 10, 801))))
+        self.assertTrue(np.all(np.diff(phase) <= 1e-12))
+        self.assertGreater(phase[-1], -np.pi - 1e-6)
 
 
 class Integration(unittest.TestCase):
@@ -125,6 +157,120 @@ class Sweeps(unittest.TestCase):
         for order in ([low, high], [high, low]):
             self.assertIs(records.worst(order, "vout", -1), low)
             self.assertIs(records.worst(order, "line_reg", +1), high)
+
+
+def pass_tables(order=1, gm=25e-3, gds=3e-3, gm_sense=80e-6):
+    """Gate sweeps of a square-law pass with the given gm, gds and sense gm where it carries 2 mA at
+    a gate of 0.55 V and VOUT of 0.9 V, taken in the given order (1 rising, -1 falling)."""
+    gate = np.arange(0, 1.4 + 1e-9, 0.5e-3)[::order]
+    overdrive = 2 * 2e-3 / gm
+    lam = gds / 2e-3
+
+    def current(vout, scale=1.0):
+        drive = np.maximum(overdrive + 0.55 - gate, 0)
+        return scale * 2e-3 * (drive / overdrive) ** 2 * (1 + lam * (0.9 - vout))
+
+    def table(vout):
+        return {"v-sweep": list(gate), "i(vo)": list(current(vout)),
+                "i(vsn)": list(current(vout, gm_sense / gm)), "v(vdd)": list(1.08 - current(vout)),
+                "i(vg)": list(np.full(len(gate), 0.4e-9))}
+    return table(0.9), table(0.895), table(0.905)
+
+
+def amplifier_tables(order=1, a_ea=20.0, gm_ea=100e-6, r_sense=15e3, a_supply=0.9, isense=5e-6):
+    """Feedback sweeps of a linear amplifier that holds GATE at 0.55 V with FB at 0.749 V, in the
+    given order."""
+    feedback = np.arange(0.72, 0.78 + 1e-9, 0.1e-3)[::order]
+
+    def gate(sense=0.0, supply=0.0):
+        return 0.55 + a_ea * (feedback - 0.749) - r_sense * sense + a_supply * supply
+
+    def table(values):
+        return {"v-sweep": list(feedback), "v(gate)": list(values)}
+    middle = {**table(gate()), "i(vgh)": list(gm_ea * (feedback - 0.749))}
+    step = 0.05 * isense
+    sides = {"sense_low": table(gate(-step)), "sense_high": table(gate(step)),
+             "supply_low": table(gate(supply=-10e-3)), "supply_high": table(gate(supply=10e-3))}
+    return middle, sides
+
+
+class Extraction(unittest.TestCase):
+
+    def test_pass_known_answer(self):
+        print("model: gm, gds and sense gm of a known pass, rising and falling sweeps", flush=True)
+        for order in (1, -1):
+            found = sweep.pass_at_current(*pass_tables(order), 2e-3, 5e-3, 2e-3, "known pass")
+            self.assertAlmostEqual(found["gate"], 0.55, places=9)
+            self.assertAlmostEqual(found["gm_pass"] / 25e-3, 1.0, places=4)
+            self.assertAlmostEqual(found["gds_pass"] / 3e-3, 1.0, places=9)
+            self.assertAlmostEqual(found["gm_sense"] / 80e-6, 1.0, places=4)
+            self.assertAlmostEqual(found["isense"], 2e-3 * 80e-6 / 25e-3, places=12)
+            self.assertAlmostEqual(found["vdd_pin"], 1.078, places=9)
+
+    def test_pass_at_held_gate(self):
+        print("model: the pass's currents at a held gate", flush=True)
+        for order in (1, -1):
+            found = sweep.pass_at_gate(pass_tables(order)[0], 0.55, "held pass")
+            self.assertAlmostEqual(found["current"], 2e-3, places=9)
+            self.assertAlmostEqual(found["gate_leakage"], 0.4e-9, places=15)
+
+    def test_amplifier_known_answer(self):
+        print("model: A_EA, gm_EA, r_sense and a_dd of a known amplifier, both orders", flush=True)
+        for order in (1, -1):
+            middle, sides = amplifier_tables(order)
+            found = sweep.amplifier_at_gate(middle, sides, 0.55, 5e-6, 0.05, 10e-3, 0.25e-3,
+                                            "known amplifier")
+            self.assertAlmostEqual(found["feedback"], 0.749, places=9)
+            self.assertAlmostEqual(found["a_ea"], 20.0, places=6)
+            self.assertAlmostEqual(found["gm_ea"], 100e-6, places=12)
+            self.assertAlmostEqual(found["r_sense"], 15e3, places=3)
+            self.assertAlmostEqual(found["a_supply"], 0.9, places=6)
+            self.assertAlmostEqual(sweep.feedback_for_gate(middle, 0.6, "known amplifier"),
+                                   0.749 + 0.05 / 20, places=9)
+
+    def test_sign_convention(self):
+        print("model: a pass current read into the pass, not out of it, fails", flush=True)
+        middle, low, high = pass_tables()
+        for table in (middle, low, high):
+            table["i(vo)"] = [-value for value in table["i(vo)"]]
+        with self.assertRaisesRegex(sweep.SweepError, "positive"):
+            sweep.pass_at_current(middle, low, high, -2e-3, 5e-3, 2e-3, "reversed pass")
+
+    def test_amplifier_sign_convention(self):
+        print("model: an amplifier whose GATE falls with FB fails", flush=True)
+        with self.assertRaisesRegex(sweep.SweepError, "A_EA"):
+            sweep.amplifier_at_gate(*amplifier_tables(a_ea=-20.0), 0.55, 5e-6, 0.05, 10e-3,
+                                    0.25e-3, "inverted amplifier")
+
+    def test_missing_column(self):
+        print("model: a sweep without its sense column fails by name", flush=True)
+        middle, low, high = pass_tables()
+        del middle["i(vsn)"]
+        with self.assertRaisesRegex(sweep.SweepError, r"no column i\(vsn\)"):
+            sweep.pass_at_current(middle, low, high, 2e-3, 5e-3, 2e-3, "pass")
+
+    def test_missing_side_sweep(self):
+        print("model: an amplifier without its supply sweep fails by name", flush=True)
+        middle, sides = amplifier_tables()
+        del sides["supply_high"]
+        with self.assertRaisesRegex(sweep.SweepError, "no supply_high sweep"):
+            sweep.amplifier_at_gate(middle, sides, 0.55, 5e-6, 0.05, 10e-3, 0.25e-3, "amplifier")
+
+    def test_garbled_column(self):
+        print("model: a garbled or non-finite value fails, never reads as zero", flush=True)
+        for bad, message in (("0.5e-3x", "not a number"), (float("nan"), "not finite")):
+            middle, sides = amplifier_tables()
+            middle["i(vgh)"][300] = bad
+            with self.assertRaisesRegex(sweep.SweepError, message):
+                sweep.amplifier_at_gate(middle, sides, 0.55, 5e-6, 0.05, 10e-3, 0.25e-3,
+                                        "amplifier")
+
+    def test_short_column(self):
+        print("model: columns of different lengths fail", flush=True)
+        middle, low, high = pass_tables()
+        low["i(vo)"] = low["i(vo)"][:-1]
+        with self.assertRaisesRegex(sweep.SweepError, "differ in length"):
+            sweep.pass_at_current(middle, low, high, 2e-3, 5e-3, 2e-3, "pass")
 
 
 class Parsing(unittest.TestCase):
