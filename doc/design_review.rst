@@ -8,7 +8,7 @@ design or the reason for none, and the test or run that covers it. R1 to R10 com
 review of the plan. S1 to S3 come from a second reading of the plan. V1 to V5 come from the review
 of the changed plan (the READY filter, the pass sized for slow and hot, and the static-error floor
 at every corner). C1 to C3 are repairs found by a review of the first cut as built,
-on the schematic. C4 to C6, M1, M2 and K1 come from the review of the drawn core, and N1, N3
+on the schematic. C4 to C6, M1, M2 and K1 come from the review of the drawn core, M3 from the model's bench, and N1, N3
 to N5 from the review of the plan after the specification. B1 to B4 come from the review of the
 current-buffer plan (doc/compensation.md), whose reviewer read only the specification, the plan
 and its circuits, and simulated them in benches of its own. W1 to W4 come from the review of
@@ -296,6 +296,19 @@ sequencer.
      - Minor
      - Comments corrected with the measured figures.
      - none needed
+   * - M3
+     - With k = 8 the model bench put the adaptive loop gain (GATE down, sense current up, tail up,
+       GATE down) at 0.90 to 1.55 at 2 mA and 1.08 V, above one at tt and ff_hot. The amplifier and
+       the sense loop alone were then bistable, the amplifier's open-loop gain changed sign, VOUT
+       rose with load (0.4 mV at tt, 1.2 mV at ff_hot), and the model's line regulation missed the
+       transistors' by a factor of 9.5 at tt. GATE follows the diode node at balance, so the loop
+       gain is about k gm(sense)/(2 gm(mirror)).
+     - Costs the stability proof of the loop bench (an unstable inner loop)
+     - k = 4 with Cc at 1.2 pF holds the ratio of bandwidths at 3.2 at ff_hot, and the loop gain is
+       0.37 to 0.79. The review's bound of 0.5 (N3) is still exceeded at tt and ff_hot, and stays
+       open in signoff/pending. Dropout at ss_cold rose from 105 to 126 mV and the undershoot at
+       ff_hot from 63 to 81 mV on the schematic.
+     - model bench (adaptive_loop); rows model_line, model_load, ugf_gain, dropout, undershoot
    * - W1
      - With the first ramp (a PMOS from VREF with its gate at 0 V), power-good at ss, 105 C, 1.08 V
        and 2 mA rose 3.17 us after release against the 3.2 us timeout, because the ramp entered

@@ -81,8 +81,8 @@ PAIR_DRAIN = {"A": "DX", "B": "CC"}
 PAIR_GATE = {"A": "FB", "B": "VREFI"}
 BUFFER_DRAIN = {"A": "DIODE", "B": "GATE"}
 
-# Adaptive tail in three rows, S the sense diode XMS in the centre, A its eight copies XMA1 to XMA8
-EA_ADAPTIVE = ["DAAAD", "DASAD", "DAAAD"]
+# Adaptive tail in three rows, S the sense diode XMS in the centre, A its four copies XMA1 to XMA4 in a cross
+EA_ADAPTIVE = ["DAD", "DASAD", "DAD"]
 EA_ADAPTIVE_UNIT = (8.0, 4.0)
 EA_ADAPTIVE_PITCH = 5.0
 ADAPTIVE_NETS = {"A": ("TAIL", "ISNS", "CAP"), "S": ("ISNS", "ISNS", "SD")}
@@ -94,7 +94,7 @@ MIRROR_NETS = {"B": ("IB", "IB"), "T": ("TAIL", "IB")}
 
 # Adaptive cap in two halves of XMCAP with its copy XMSD between them, a dummy at each end
 EA_CAP_FINGER = (6.4, 2.0)
-EA_CAP_HALF = 4
+EA_CAP_HALF = 2
 
 # Half widths: via pad, pad inside a via stack, wire, track
 PAD = 0.145
@@ -381,8 +381,10 @@ def draw_tails(block, top):
         levels.append((y - width, above, below))
         y -= width + (2.78 if row == 1 else 2.18)
     for row, (bottom, above, below) in enumerate(reversed(levels)):
+        # centre each row on the widest one
+        shift = (max(map(len, EA_ADAPTIVE)) - len(EA_ADAPTIVE[row])) / 2
         for column, unit in enumerate(EA_ADAPTIVE[row]):
-            finger = Mos(block, "nmos", width, length, first + EA_ADAPTIVE_PITCH * column, bottom)
+            finger = Mos(block, "nmos", width, length, first + EA_ADAPTIVE_PITCH * (column + shift), bottom)
             if unit == "D":
                 finger.cover()
                 edge = 0.0 if column == 0 else EA_WIDTH
@@ -810,7 +812,7 @@ PASS_VOUT_STRAP = (-11.0, 2.1)
 # Compensation capacitor over the array, with its bottom plate on the VOUT strap's Metal5, and the
 # snubber capacitor to the right, with its bottom plate on the VDD strap. The snubber resistor stands
 # between the array and the snubber capacitor, GATE at its lower end.
-PASS_CC_SIDE = 35.0
+PASS_CC_SIDE = 28.0
 PASS_SNUB_SIDE = 42.0
 PASS_SNUB_RES = (0.5, 6.0)
 PASS_CAP_BOTTOM = PASS_VOUT_STRAP[0] + 0.6

@@ -8,9 +8,9 @@ MODEL_RUN := build/model-records-run
 model-test:
 	python3 -m unittest -v tests.test_model
 
-# Run the model over line and load, and its noise, at the three corners on the schematics, outside CI
+# Run the model over line and load, and its noise, at the three corners, outside CI
 model-records: build
 	rm -rf build/model-records
-	$(SIGNOFF) sim sweeps/model.toml model_records --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 2 --out $(MODEL_RUN)
+	$(SIGNOFF) sim sweeps/model.toml model_records --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RUN)
 	python3 -m model.report
 	python3 -m model.plots

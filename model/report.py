@@ -213,11 +213,11 @@ def noise_comparison(record):
 PAGE_TEXT = """# Regulator model
 
 This page is written by `python3 -m model.report` from the records of `make model-records` on
-{revision}, which runs `signoff sim sweeps/model.toml model_records --corner tt,ss_cold,ff_hot
---schematic --samples 0`; edit model/report.py, not this page. Every figure marked "model" comes
-from the equations below with parameters from the block benches. Every figure marked "transistors"
-comes from ngspice on the whole macro with every block as its schematic, since the drawn blocks do
-not have the CC port yet.
+{revision}, which runs `signoff sim sweeps/model.toml model_records --corner tt,ss_cold,ff_hot`;
+edit model/report.py, not this page. Every figure marked "model" comes from the equations below
+with parameters from the block benches. Every figure marked "transistors" comes from ngspice on
+the whole macro, with ldo_ea, ldo_pass and ldo_div from their extracted layouts and ldo_bias and
+ldo_pg as schematics, as in the sign-off run.
 
 ## Equations
 

@@ -11,7 +11,8 @@ XINN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * on VREFI on both sides. The bottom fingers sit near the triode edge and the top device
 * sets CC, a low-impedance node that takes Cc's current without the headroom of a real cascode:
 * the stack needs about the Vdsat of one 2 x 2u device. 1.5 um fingers keep the pair's Vgs high
-* enough that TAIL leaves room for the stack at 2 mA, 1.08 V, ss, -40 C (GATE 0.45 V there).
+* enough that TAIL leaves room for the stack at 2 mA, 1.08 V, ss, -40 C (GATE 0.45 V, TAIL 0.24 V
+* and CC 0.32 V there).
 XM1A DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
 XM1B DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
 XM1C DX FB TAIL VSS sg13_lv_nmos w=1.5u l=2u
@@ -23,7 +24,7 @@ XM2D CC VREFI TAIL VSS sg13_lv_nmos w=1.5u l=2u
 
 * mirror load, common centroid like the pair
 * Long L for a low systematic offset, 8 um fingers because the model is off for much wider ones.
-* It carries the full-load tail, 54 uA at 2 mA at ss, -40 C, with Vsg 0.60 V at 1.08 V.
+* It carries the full-load tail, 28 uA at 2 mA at ss, -40 C, with Vsg 0.55 V at 1.08 V.
 XM3A DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM3B DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM3C DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
@@ -34,32 +35,28 @@ XM4C GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 XM4D GATE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 
 * fixed tail, IB
-* It sets the light-load bandwidth (about 2 MHz), which must stay a third of the full-load one.
+* It sets the light-load bandwidth (about 2.3 MHz), which must stay a third of the full-load one.
 XMB1 IB IB VSS VSS sg13_lv_nmos w=1u l=4u
 XMB2 IB IB VSS VSS sg13_lv_nmos w=1u l=4u
 XMT TAIL IB VSS VSS sg13_lv_nmos w=2u l=4u ng=2
 
-* adaptive tail, k = 8 copies of the sense diode
-* 8u/4u units, so that each copy carries within 5 % of the sense current at 2 mA (6.6 uA) with TAIL
-* at 0.18 V at ss, -40 C, 1.08 V, and within 2 % at ff, 105 C. XMSD gives the sense diode
-* the source degeneration that XMCAP gives the copies, one eighth of it, so k holds while XMCAP
-* drops tens of mV.
+* adaptive tail, k = 4 copies of the sense diode
+* 8u/4u units stay saturated at 2 mA, each within 3 % of the sense current (6.7 uA at ss, -40 C,
+* 1.08 V, TAIL 0.24 V). XMSD gives the sense diode the source degeneration that XMCAP gives the
+* copies, one quarter of it, so k holds while XMCAP drops tens of mV. k = 4 holds the ugf_gain row
+* with the adaptive loop gain under 0.8.
 XMS ISNS ISNS SD VSS sg13_lv_nmos w=8u l=4u
 XMSD SD IB VSS VSS sg13_lv_nmos w=6.4u l=2u
 XMA1 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
 XMA2 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
 XMA3 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
 XMA4 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
-XMA5 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
-XMA6 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
-XMA7 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
-XMA8 TAIL ISNS CAP VSS sg13_lv_nmos w=8u l=4u
 
-* adaptive cap, 8 fingers of XMSD, about 51 x IB
+* adaptive cap, 4 fingers of XMSD, about 26 x IB
 * Without it a fully-on pass at start-up feeds the tail more than the mirror can carry, and GATE
-* latches low. It limits near 72 uA at ss, -40 C, 1.4 times the adaptive current of 2 mA, so in
-* regulation it is a degeneration of about 50 mV that XMSD copies, and a limit only at start-up.
-XMCAP CAP IB VSS VSS sg13_lv_nmos w=51.2u l=2u ng=8
+* latches low. At 2 mA it carries 27 uA at a Vds of 60 mV at ss, -40 C, a degeneration that XMSD
+* copies, and it limits only above that, at start-up.
+XMCAP CAP IB VSS VSS sg13_lv_nmos w=25.6u l=2u ng=4
 
 * soft start
 * XM2 sees VREFI, which ramps from the IB diode voltage to VREF on IB/4 from clamp release and snaps

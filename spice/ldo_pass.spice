@@ -15,9 +15,9 @@ XMS ISNS GATE VDD VDD sg13_lv_pmos w=1.2u l=0.15u
 * gate clamp, holds GATE at VDD against the amplifier while CLAMP_N is low
 XMC GATE CLAMP_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* compensation capacitor, about 1.9 pF, from VOUT into the amplifier's current buffer (CC)
-* It sets the loop's bandwidth as gm(pair)/Cc: about 2 MHz at 50 uA and 7 to 10 MHz at 2 mA.
-XCC CC VOUT cap_cmim w=35u l=35u
+* compensation capacitor, about 1.2 pF, from VOUT into the amplifier's current buffer (CC)
+* It sets the loop's bandwidth as gm(pair)/Cc: about 2.3 MHz at 50 uA and 7.7 to 10 MHz at 2 mA.
+XCC CC VOUT cap_cmim w=28u l=28u
 
 * gate snubber, about 16 kOhm and 2.6 pF to VDD
 * It damps the local loop that Cc closes through the buffer and the pass, which peaks near 14 MHz

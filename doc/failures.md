@@ -251,3 +251,13 @@ power, white and flicker, and the pair 20 to 30 %. The mirror must carry the ful
 (about 51 uA at ss_cold) with a Vsg that leaves the pair room at 1.08 V, so it is sized for weak
 inversion at full load, and at 50 uA its gm is above the pair's. The row stays open in
 signoff/pending with its best figure.
+
+## Adaptive loop gain above one
+With k = 8 the adaptive loop (GATE down, sense current up, tail up, GATE down) had a gain of 0.90 to
+1.55 at 2 mA and 1.08 V in the model bench. At balance GATE follows the mirror's diode node, which
+falls as the tail grows, so the loop gain is about k gm(sense)/(2 gm(mirror)). Above one the
+amplifier with the sense loop alone is bistable, the open-loop gain changes sign, and VOUT rose with
+load by 0.4 mV at tt and 1.2 mV at ff_hot. The main loop still held the output, and every transient
+bench passed, but the loop bench's phase margin no longer proved stability. k = 4 with Cc cut from
+1.9 to 1.2 pF gives 0.37 to 0.79 and keeps the ratio of bandwidths at 3.2 or more. Holding 0.5 at
+ff_hot needs k of about 2.5, which the ugf_gain row does not allow.
