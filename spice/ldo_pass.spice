@@ -4,7 +4,7 @@
 
 * pass array, 96 fingers of 5 um in two halves around the sense finger
 * Sized for 2 mA at the Vsg that the amplifier's gate floor leaves. At ss, -40 C the dropout point
-* is VDD 0.995 V with GATE at 0.356 V, 0.639 V of Vsg and 105 mV of dropout (schematic).
+* is VDD 1.014 V with GATE at 0.381 V, 0.633 V of Vsg and 126 mV of dropout (schematic).
 * L = 0.15u for leakage: the macro's power-down current is 4.6 uA at ff, 105 C (schematic).
 XMPA VOUT GATE VDD VDD sg13_lv_pmos w=240u l=0.15u ng=48
 XMPB VOUT GATE VDD VDD sg13_lv_pmos w=240u l=0.15u ng=48

@@ -34,8 +34,8 @@ electrical table over the corners, the wake-up sequence and the layout.
 | Block | Ports | Design |
 |---|---|---|
 | ldo_bias | VDD VSS EN IB_EA IB_PG | Beta multiplier (K = 4) in weak inversion on an rppd resistor, with cascodes, a start-up kick and a power-down header. It sources about 2 uA to each output at tt, 1.4 uA at ss_cold and 2.9 uA at ff_hot (start bench, schematic). |
-| ldo_ea | VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS CC | Five-transistor NMOS-input amplifier with a split-length pair (four 1.5u/2u fingers a side under a 12u/2u top device gated by VREFI) and a 32u/2u mirror. CC, the node under the GATE-side top device XCG, takes the compensation current, so XCG is the common-gate current buffer and carries half the tail. The tail is IB plus eight copies of the sense current, capped at about 51 times IB so that a fully-on pass cannot crush the pair. A soft start ramps the pair's reference input from clamp release on a copy of IB and snaps it to VREF once PG rises, so VOUT does not overshoot after release. |
-| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT CC | 480 um by 0.15 um PMOS pass in 96 fingers, a 1.2 um sense finger inside the array (N = 400), a gate clamp, the 1.9 pF MIM compensation capacitor from VOUT to CC, and a gate snubber (16 kOhm rhigh and 2.6 pF MIM to VDD). |
+| ldo_ea | VDD VSS EN CLAMP_N PG IB VREF FB GATE ISNS CC | Five-transistor NMOS-input amplifier with a split-length pair (four 1.5u/2u fingers a side under a 12u/2u top device gated by VREFI) and a 32u/2u mirror. CC, the node under the GATE-side top device XCG, takes the compensation current, so XCG is the common-gate current buffer and carries half the tail. The tail is IB plus four copies of the sense current, capped at about 26 times IB so that a fully-on pass cannot crush the pair. A soft start ramps the pair's reference input from clamp release on a copy of IB and snaps it to VREF once PG rises, so VOUT does not overshoot after release. |
+| ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT CC | 480 um by 0.15 um PMOS pass in 96 fingers, a 1.2 um sense finger inside the array (N = 400), a gate clamp, the 1.2 pF MIM compensation capacitor from VOUT to CC, and a gate snubber (16 kOhm rhigh and 2.6 pF MIM to VDD). |
 | ldo_div | VOUT PGTAP FB VSS | 78 rhigh units in the ratio 11 : 2 : 65, about 115 kOhm. FB is 5/6 of VOUT and PGTAP trips power-good at 0.873 V. Written by spice/ldo_div.py. |
 | ldo_pg | VDD VSS EN IB VREF PGTAP PG | Five-transistor NMOS-input comparator, a PMOS gain stage sized to its mirror, and an inverter. The gain stage is needed because the 5T output falls only to its tail node, near 0.5 V at ff_hot and 1.08 V. |
 | kreslo_seq | clk rst_n en pg bias_en clamp_n ready timeout | Wake-up sequencer (OFF, SETTLE for 64 cycles, RELEASE, WAIT_PG, READY) with two-flop synchronisers, a 4-cycle power-good filter, a 160-cycle timeout and a 128-cycle filter on power-good loss in READY. One sg13g2_lgcp_1 gates every flop's clock. |

@@ -19,17 +19,32 @@ supplies that its sign-off row names.
 
 | Figure | Bar | Worst | Where |
 |---|---|---|---|
-| VOUT over line and load | 0.890 to 0.927 V | 0.8933 V | ss_hot, 2 mA, 1.08 V |
+| VOUT over line and load | 0.890 to 0.927 V | 0.8948 V | ss_hot, 2 mA, 1.08 V |
 | PG over VDD | at least 0.9 | 0.99997 | ff_hot_low, 2 mA |
-| Phase margin | at least 45 degrees | 62.9 degrees | ff_cold_low, 2 mA |
-| Full-load over light-load unity-gain frequency | at least 3 | 2.88 | ff_hot_low, 2 mA |
-| Undershoot, 50 uA to 2 mA in 1 us | at most 100 mV | 59.3 mV | ff_hot_wcs |
-| Bias start | at most 1.28 us | 0.339 us | ss_cold_bcs |
-| Wake-up at 2 mA | at most 5 us | 3.78 us | ss_hot |
-| VOUT from READY on | 0.882 to 0.918 V | 0.8888 to 0.9011 V | ss_hot and ff_hot_low, 50 uA |
-| Peak after clamp release | at most 0.927 V | 0.9011 V | ff_hot_low, 50 uA |
+| Phase margin | at least 45 degrees | 58.8 degrees | ff_hot_low, 50 uA |
+| Full-load over light-load unity-gain frequency | at least 3 | 2.99999 | ff_hot_low, 2 mA |
+| Undershoot, 50 uA to 2 mA in 1 us | at most 100 mV | 84.6 mV | ff_hot_low |
+| Bias start | at most 1.28 us | 0.340 us | ss_cold_bcs |
+| Wake-up at 2 mA | at most 5 us | 3.94 us | ss_hot |
+| VOUT from READY on | 0.882 to 0.918 V | 0.8942 to 0.9048 V | ss_hot, 2 mA, and ff_hot_low, 50 uA |
+| Peak after clamp release | at most 0.927 V | 0.9048 V | ff_hot_low, 50 uA |
+| Supply rejection at 100 kHz | at least 25 dB (stretch) | 20.7 dB | ss_hot, 2 mA |
+| Supply rejection at 1 MHz | at least 20 dB | 16.9 dB | ss_hot, 50 uA and 2 mA |
+| Least supply rejection, 1 kHz to 20 MHz | at least 6 dB | 6.1 dB | ss_hot, 2 mA |
+| Least supply rejection, 20 to 100 MHz | at least 0 dB | 1.95 dB | ss_hot, 2 mA |
 
-Every block works at every crossing, and TIMEOUT stays low in every wake-up. The bandwidth ratio
-misses 3 at ff_hot_low (2.88) and at ss_hot (2.99). Sizing the pass and pair for dropout lowered
-it from 2.97 at ff_hot_low. It stands in signoff/pending with the attempts made on it
-(doc/failures.md).
+The figures come from `make crossings` at revision 439c64f, with the three drawn blocks extracted.
+Every block works at every crossing, and TIMEOUT stays low in every wake-up. Three rows miss at
+the crossings:
+
+- The bandwidth ratio reads 2.99999 at ff_hot_low, against 3. The current-buffer compensation
+  raised it from 2.88, and a 26 um Cc gave 3.07 on the schematic but left only 6.46 dB of the
+  6 dB rejection band at ss_cold and 2 mA, so Cc stays at 28 um.
+- Rejection at 1 MHz falls to 16.9 dB at ss_hot at both loads, and to 18.2 to 19.7 dB at 50 uA
+  at the other three crossings at 105 C (ff_hot_low, ff_hot_wcs, tt_hot_high). The light-load
+  bandwidth falls at 105 C, to 1.63 MHz at ss_hot, and a smaller Cc raised the bandwidth but not
+  the 1 MHz figure on the schematic.
+- Rejection at 100 kHz is 20.7 dB at ss_hot and 2 mA, where XCG is in triode at 1.08 V and the
+  loop gain falls (design review, B2).
+
+Each stands in signoff/pending.

@@ -6,7 +6,9 @@ to 2 mA, and needs no external capacitor. A wake-up sequencer in SystemVerilog b
 power-down and raises READY once the output is good.
 
 The regulator is a PMOS pass device driven by a five-transistor NMOS-input error amplifier with
-Miller compensation. The amplifier is biased adaptively: a sense finger of 1/400 of the pass's
+current-buffer compensation: Cc runs from VOUT into the source of a common-gate device inside the
+amplifier, so no capacitor ties the pass's gate to the output, and above the loop's bandwidth the
+gate follows the supply and the output rejects supply ripple. The amplifier is biased adaptively: a sense finger of 1/400 of the pass's
 width copies the pass current (1/310 to 1/320 of it at 2 mA and 1.08 V, where the pass has only 0.18 V
 across it), and the copy is mirrored into the amplifier's tail, so the loop's unity-gain frequency rises with the load and follows the
 output pole. The loop is stable at 50 uA and fast at 2 mA with only 20 pF of on-chip capacitance on VOUT.
@@ -16,8 +18,8 @@ output pole. The loop is stable at 50 uA and fast at 2 mA with only 20 pF of on-
 | Block | Function |
 |---|---|
 | ldo_bias | Beta-multiplier bias on an rppd resistor, with a start-up branch and a power-down header |
-| ldo_ea | Error amplifier with the adaptive tail and a soft start on its reference input |
-| ldo_pass | 480 um PMOS pass, 1.2 um sense finger, gate clamp and 0.8 pF Miller capacitor |
+| ldo_ea | Error amplifier with a split-length input pair that doubles as the current buffer, the adaptive tail and a soft start on its reference input |
+| ldo_pass | 480 um PMOS pass, 1.2 um sense finger, gate clamp, 1.2 pF compensation capacitor and gate snubber |
 | ldo_div | rhigh divider, FB at 5/6 of VOUT and a power-good tap at 97 % of 0.90 V |
 | ldo_pg | Power-good comparator and inverter |
 | kreslo_seq | Wake-up sequencer, clocked at 50 MHz through one clock gate |

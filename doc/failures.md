@@ -81,6 +81,10 @@ full-load bandwidth. The design keeps k = 3, the 4u/4u pair and a fixed tail of 
 stays open. The later repair of dropout (pass 480 um, pair 3u/4u) lowered the ratio to 2.88 at
 ff_hot_low and 2.99 at ss_hot (`make crossings`, drawn blocks extracted), while the sign-off
 corners keep 3.09 or more.
+With the current-buffer compensation (k = 4, Cc 28 um) the ratio is 2.99999 at ff_hot_low and 3.49
+or more at the other crossings (`make crossings` at revision 439c64f). A 26 um Cc gave 3.07 there on
+the schematic but left 6.46 dB of rejection at ss_cold and 2 mA against the 6 dB row, so Cc stays
+at 28 um and the case stays open.
 
 ## Dropout measure read a start-up ring
 bench/dropout.sp searched for the 1 % fall of VOUT from t = 0, before the supply ramp starts at
