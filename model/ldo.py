@@ -33,7 +33,7 @@ class Parameters:
 def adaptive_loop_gain(p):
     """The adaptive bias is a local positive loop: GATE down, sense current up, tail up, GATE down.
 
-    Above 1 (k = 8 at full load) it makes A and T negative. The closed loop is still held by
+    Above 1 it would make A and T negative. The closed loop would still be held by
     1 + T = (1 - L + beta A_EA gm R_out)/(1 - L), and every closed-loop equation below holds."""
     return p.gm_sense * p.r_sense
 

@@ -249,10 +249,10 @@ unity near beta gm_EA/(2 pi Cc), lowered by C1/(gm R_out) beside Cc and by the s
 The output moves with the loop gain by ((VREF + Vos)/beta - V0)/(1 + T), so the agreement with the
 transistors checks T as well as Vos. For a linear amplifier and pass the held gate drops out. The
 step of 10 mV puts V0 tens of mV from VREF/beta, and keeps the amplifier's gain with the adaptive
-loop, which changes fast where L is near 1, close to its value at the operating gate. Note that
-with k = 8 the adaptive loop L exceeds 1 at full load at tt and ff_hot, so A and T are negative
-there. The regulator is still held by the main loop, since
-1 + T = (1 - L + beta A_EA gm R_out)/(1 - L), and the equations keep their form.
+loop, which changes fast where L is near 1, close to its value at the operating gate. With L
+above 1, as with k = 8 before the adaptive part was cut to k = 4, A and T turn negative. The
+regulator is then still held by the main loop, since 1 + T = (1 - L + beta A_EA gm R_out)/(1 - L),
+and the equations keep their form.
 
 | Deck | Block | Parameters |
 |---|---|---|

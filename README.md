@@ -46,78 +46,100 @@ The macro is `kreslo_ldo` (VDD VSS VREF EN_BIAS CLAMP_N VOUT PG) in spice/kreslo
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/kreslo.toml` in `make test` at revision
-e6b6e16, whose verdict is SIGNOFF PASS. Every analog row simulates ldo_ea, ldo_pass and ldo_div from
+35a0dad, run by .ci/run on a clean clone, whose verdict is SIGNOFF PASS. Every analog row simulates ldo_ea, ldo_pass and ldo_div from
 their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with their
 wire loads. signoff marks such a mixed run "on the schematic". The model row compares the Python
 model (doc/model.md) with the transistors, and the sequencer's rows come from its testbenches and
 its OpenROAD flow. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and
 maximum.
 
-The dropout row is the exception. The run above printed 100.78 mV, because the dropout bench then
-took its reference at 1.2 V before the soft start had ended (doc/failures.md). The figure in the
-table comes from the corrected bench of revision b897475 on the circuits of revision e6b6e16, with
-the same three blocks extracted: `signoff sim signoff/kreslo.toml dropout --corner ss_cold`.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage at 1.2 V, 50 uA and 2 mA, typical corner | at least 0.873, at most 0.927 | 0.8963 | V | tt iload=0.002 | 0.8963 | 0.89955 | met on the schematic |
-| Output voltage over line (1.08 to 1.32 V), load (50 uA to 2 mA) and all corners | at least 0.873, at most 0.927 | 0.89461 | V | ss_cold iload=0.002 vdd=1.08 | 0.89461 | 0.90073 | met on the schematic |
-| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 108.64 | mV | ss_cold iload=0.002 | 108.64 | 108.64 | met on the schematic |
-| Output voltage of every mismatch sample at 1.08 V, slow, -40 C | at least 0.865, at most 0.935 | 0.88949 | V | ss_cold iload=0.002 sample 7 | 0.88949 | 0.90418 | met on the schematic |
-| Standard deviation of the output over mismatch at 1.08 V, slow, -40 C | at most 0.01 | 0.0026684 | V | ss_cold iload=0.002, sigma of 30 samples | 0.0025575 | 0.0026684 | met on the schematic |
-| Phase margin of the loop broken at the feedback input, at 50 uA and at 2 mA | at least 45 | 63.495 | deg | ss_cold iload=0.002 | 63.495 | 69.518 | met on the schematic |
-| Undershoot for a 50 uA to 2 mA load step with 1 us edges | at most 100 | 53.492 | mV | ff_hot | 33.698 | 53.492 | met on the schematic |
-| Enable to READY, with the output within 2%, at 2 mA, transistors with the sequencer | at most 5 | 4.1163 | us | ss_cold iload=0.002 | 2.8963 | 4.1163 | met on the schematic |
-| Bias current within 5% of its final value after enable, inside the sequencer's 64-cycle settle count at 50 MHz | at most 1.28 | 0.3352 | us | ss_cold | 0.051427 | 0.3352 | met on the schematic |
-| Ground current at 2 mA | at most 100 | 35.351 | uA | tt iload=0.002 | 35.351 | 35.351 | met on the schematic |
-| Ground current at 50 uA | at most 40 | 17.826 | uA | tt iload=5e-05 | 17.826 | 17.826 | met on the schematic |
-| Power-down supply current | at most 5 | 4.1339 | uA | ff_hot | 4.1339 | 4.1339 | met on the schematic |
-| Supply rejection at 100 kHz | at least 25 | 25.052 | dB | ss_cold iload=5e-05 | 25.052 | 35.97 | met on the schematic (stretch) |
-| Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 114.05 | uV | ff_hot iload=5e-05 | 62.54 | 114.05 | missed on the schematic (stretch) |
-| Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 | 0.0020756 | mV | ss_cold iload=0.002 vdd=1.08 | 0.00050297 | 0.0020756 | met on the schematic |
+| Output voltage at 1.2 V, 50 uA and 2 mA, typical corner | at least 0.873, at most 0.927 | 0.89815 | V | tt iload=0.002 | 0.89815 | 0.9002 | met on the schematic |
+| Output voltage over line (1.08 to 1.32 V), load (50 uA to 2 mA) and all corners | at least 0.873, at most 0.927 | 0.89674 | V | ss_cold iload=0.002 vdd=1.08 | 0.89674 | 0.90196 | met on the schematic |
+| Dropout at 2 mA, where the output falls 1% below its value at 1.2 V | at most 150 | 125.86 | mV | ss_cold iload=0.002 | 125.86 | 125.86 | met on the schematic |
+| Output voltage of every mismatch sample at 1.08 V, slow, -40 C | at least 0.865, at most 0.935 | 0.89207 | V | ss_cold iload=0.002 sample 20 | 0.89207 | 0.90358 | met on the schematic |
+| Standard deviation of the output over mismatch at 1.08 V, slow, -40 C | at most 0.01 | 0.0027351 | V | ss_cold iload=0.002, sigma of 30 samples | 0.0025847 | 0.0027351 | met on the schematic |
+| Phase margin of the loop broken at the feedback input, at 50 uA and at 2 mA | at least 45 | 56.684 | deg | ff_hot iload=5e-05 | 56.684 | 72.104 | met on the schematic |
+| Undershoot for a 50 uA to 2 mA load step with 1 us edges | at most 100 | 81.163 | mV | ff_hot | 36.349 | 81.163 | met on the schematic |
+| Enable to READY, with the output within 2%, at 2 mA, transistors with the sequencer | at most 5 | 4.2963 | us | ss_cold iload=0.002 | 2.9763 | 4.2963 | met on the schematic |
+| Bias current within 5% of its final value after enable, inside the sequencer's 64-cycle settle count at 50 MHz | at most 1.28 | 0.33447 | us | ss_cold | 0.051723 | 0.33447 | met on the schematic |
+| Ground current at 2 mA | at most 100 | 50.495 | uA | tt iload=0.002 | 50.495 | 50.495 | met on the schematic |
+| Ground current at 50 uA | at most 40 | 19.313 | uA | tt iload=5e-05 | 19.313 | 19.313 | met on the schematic |
+| Power-down supply current | at most 5 | 4.6248 | uA | ff_hot | 4.6248 | 4.6248 | met on the schematic |
+| Supply rejection at 100 kHz | at least 25 | 33.846 | dB | ss_cold iload=0.002 | 33.846 | 46.481 | met on the schematic (stretch) |
+| Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 100.74 | uV | ff_hot iload=5e-05 | 59.618 | 100.74 | missed on the schematic (stretch) |
+| Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 | 0.12068 | mV | ff_hot iload=0.002 vdd=1.08 | 0.051581 | 0.12068 | met on the schematic |
 | Sequencer: failures of the self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer: unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 14.776 | ns | tt | 14.776 | 14.776 | met |
 | Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0704 | ns | tt | 0.0704 | 0.0704 | met |
 | Sequencer layout: violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89461 | V | ss_cold iload=0.002 vdd=1.08 | 0.89461 | 0.90073 | met on the schematic |
-| Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.89333 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.89333 | 0.89333 | met on the schematic |
+| Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89674 | V | ss_cold iload=0.002 vdd=1.08 | 0.89674 | 0.90196 | met on the schematic |
+| Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.89475 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.89475 | 0.89475 | met on the schematic |
 | Power-good above 90 % of VDD at 2 mA and 1.08 V with slow devices at 105 C | at least 0.9 | 1 |  | ss_cold iload=0.002 temp=105 vdd=1.08 | 1 | 1 | met on the schematic |
 | Power-good above 90 % of VDD in every mismatch sample at 1.08 V, slow, -40 C | at least 0.9 | 1 |  | ss_cold iload=5e-05 sample 1 | 1 | 1 | met on the schematic |
-| Power-good above 90 % of VDD in every mismatch sample at 1.08 V and 2 mA, typical and fast-hot | at least 0.9 | 0.99992 |  | ff_hot iload=0.002 vdd=1.08 sample 4 | 0.99992 | 1 | met on the schematic |
-| Full-load unity-gain frequency over the light-load one, what the adaptive bias buys | at least 3 | 3.086 |  | ff_hot iload=0.002 | 3.086 | 3.8499 | met on the schematic |
-| READY stays high through a 50 uA to 2 mA step with 1 us edges, with the sequencer | at least 0.9 | 0.99812 |  | ss_cold iload=0.002 | 0.99812 | 0.99845 | met on the schematic |
-| Output no more than 2 % below 0.900 V from READY on, through wake-up | at least 0.882 | 0.89306 | V | ss_cold iload=5e-05 | 0.89306 | 0.89771 | met on the schematic |
-| Output no more than 2 % above 0.900 V from READY on, through wake-up | at most 0.918 | 0.90133 | V | ff_hot iload=5e-05 | 0.89461 | 0.90133 | met on the schematic |
-| Peak output after the clamp releases, through wake-up | at most 0.927 | 0.90133 | V | ff_hot iload=5e-05 | 0.89529 | 0.90133 | met on the schematic |
+| Power-good above 90 % of VDD in every mismatch sample at 1.08 V and 2 mA, typical and fast-hot | at least 0.9 | 0.99993 |  | ff_hot iload=0.002 vdd=1.08 sample 9 | 0.99993 | 1 | met on the schematic |
+| Full-load unity-gain frequency over the light-load one, what the adaptive bias buys | at least 3 | 3.2361 |  | ff_hot iload=0.002 | 3.2361 | 4.3892 | met on the schematic |
+| READY stays high through a 50 uA to 2 mA step with 1 us edges, with the sequencer | at least 0.9 | 0.9981 |  | ss_cold iload=0.002 | 0.9981 | 0.99843 | met on the schematic |
+| Output no more than 2 % below 0.900 V from READY on, through wake-up | at least 0.882 | 0.89648 | V | ss_cold iload=0.002 | 0.89648 | 0.9014 | met on the schematic |
+| Output no more than 2 % above 0.900 V from READY on, through wake-up | at most 0.918 | 0.90489 | V | ff_hot iload=5e-05 | 0.89674 | 0.90489 | met on the schematic |
+| Peak output after the clamp releases, through wake-up | at most 0.927 | 0.90489 | V | ff_hot iload=5e-05 | 0.89703 | 0.90489 | met on the schematic |
+| Supply rejection at 1 MHz, where a ring oscillator on the output turns ripple into jitter | at least 20 | 20.544 | dB | tt iload=5e-05 | 20.544 | 28.122 | met on the schematic |
+| Least supply rejection from 1 kHz to 20 MHz, so that no band amplifies the ripple | at least 6 | 7.6392 | dB | ss_cold iload=0.002 | 7.6392 | 12.438 | met on the schematic |
+| Least supply rejection from 20 to 100 MHz, no gain, where the pass's gds against 20 pF sets the floor | at least 0 | 2.4605 | dB | tt iload=0.002 | 2.4605 | 17.153 | met on the schematic |
+| Ground current at 50 uA, so that the rejection and the noise are not bought with light-load efficiency | at most 30 | 19.313 | uA | tt iload=5e-05 | 19.313 | 19.313 | met on the schematic |
+| Model over transistors on line regulation (VOUT at 1.32 V less VOUT at 1.08 V, 2 mA), each bench run at its own corner | at least 0.9, at most 1.1 | 0.94512 |  | ff_hot iload=0.002 vdd=1.08 | 0.94512 | 0.99104 | met on the schematic |
+| Model over transistors on load regulation (VOUT at 2 mA less VOUT at 50 uA, 1.2 V), each bench run at its own corner | at least 0.9, at most 1.1 | 0.97533 |  | tt iload=0.002 vdd=1.08 | 0.97533 | 0.98056 | met on the schematic |
 
 Each drawn block also has a configuration of its own with one locked row on the block's extracted
-netlist and the rest as schematics: pm in signoff/ldo_ea.toml (65.5 degrees at worst, ff_hot and
-50 uA), dropout in signoff/ldo_pass.toml (108.6 mV at ss_cold, from the corrected bench as above with
-`signoff sim signoff/ldo_pass.toml dropout --corner ss_cold`) and vout in signoff/ldo_div.toml
-(0.8946 to 0.9007 V).
+netlist and the rest as schematics: pm in signoff/ldo_ea.toml (56.97 degrees at worst, ff_hot and
+50 uA), dropout in signoff/ldo_pass.toml (125.85 mV at ss_cold) and vout in signoff/ldo_div.toml
+(0.8967 to 0.9020 V), each SIGNOFF PASS in the same `make test`.
 
 The step bench also prints the overshoot when the load falls from 2 mA to 50 uA in 1 us. It is
-35 to 51 mV over the three corners, and at 50 uA the output takes several microseconds to come back,
+55 to 94 mV over the three corners, and at 50 uA the output takes several microseconds to come back,
 because only the load and the divider discharge the 20 pF once the pass is off.
+
+### What the current-buffer compensation costs
+
+Against the Miller-compensated design of revision e6b6e16, the current buffer, the larger adaptive
+tail (k = 4 and a fixed tail of IB) and the gate snubber cost the following. Both designs' figures
+come from their own `make test` runs with the drawn blocks extracted, except the Miller design's
+dropout, which comes from the corrected dropout bench (doc/failures.md), and its rejection.
+
+| Figure | Miller (e6b6e16) | Current buffer (35a0dad) |
+|---|---|---|
+| ldo_ea area | 1414 um2 | 3013 um2 |
+| ldo_pass area | 2475 um2 | 5093 um2 |
+| Ground current at 50 uA, tt | 17.8 uA | 19.3 uA |
+| Ground current at 2 mA, tt | 35.4 uA | 50.5 uA |
+| Power-down current, ff_hot | 4.13 uA | 4.62 uA |
+| Dropout at ss_cold | 108.6 mV (corrected bench) | 125.9 mV |
+| Supply rejection at 1 MHz, worst | 5.3 dB | 20.5 dB |
+| Least supply rejection, 1 kHz to 100 MHz | -3.1 dB | 2.5 dB |
+
+The area grows with the gate snubber's and Cc's MIM capacitors in ldo_pass and with the adaptive
+tail's 8u/4u units and the split pair's top devices in ldo_ea. The Miller design's rejection
+figures are those of the design review (C5), from a swept bench on that design.
 
 ## Layout
 
 ldo_ea, ldo_pass and ldo_div are drawn by layout/kreslo_layout.py from the kit's PCells, one short
 function a block, and flattened so that Magic extracts plain geometry with the schematic's port
 order. ldo_bias, ldo_pg and the macro wrappers stay schematics. The figures come from
-`signoff run signoff/CELL.toml` on this revision: DRC with the kit's deck finds no error, LVS
+`signoff run signoff/CELL.toml` at revision 35a0dad: DRC with the kit's deck finds no error, LVS
 matches with no waiver, and the wiring capacitance is Magic's extraction (capacitance only).
 
 | Block | Size | Area | Wiring | Floorplan |
 |---|---|---|---|---|
-| ldo_ea | 32.9 by 43.0 um | 1414 um2 | 153 fF | Pair and mirror load as common centroids (ABBA over BAAB) with dummies, the pair in a substrate-tie ring; tail, fixed and adaptive mirrors in one row with dummies; the soft-start capacitor over the block with its bottom plate on VSS |
-| ldo_pass | 89.7 by 27.5 um | 2475 um2 | 155 fF | One row of 96 fingers with the sense finger in the middle on the same gate line, the clamp at its end, and Cc with its bottom plate on VOUT. The VDD and VOUT straps add 0.37 and 0.26 ohm from the pins to the farthest finger |
+| ldo_ea | 33.1 by 91.2 um | 3013 um2 | 215 fF | Mirror load and the split pair's bottom fingers as common centroids (ABBA over BAAB) with dummies, the top devices XCG1 and XCG in an ABBA row above them, the pair in a substrate-tie ring; the adaptive tail as a cross of four copies about the sense diode, with dummies; the fixed mirror on its side; XMCAP in two halves about XMSD; the soft-start capacitor over the block with its bottom plate on VSS |
+| ldo_pass | 108.7 by 46.9 um | 5093 um2 | 213 fF | One row of 96 fingers with the sense finger in the middle on the same gate line and the clamp at its end; Cc over the array with its bottom plate on the VOUT strap and CC out on TopMetal1; the snubber resistor beside the array and its capacitor to the right with its bottom plate on the VDD strap. The VDD and VOUT straps add 0.37 and 0.26 ohm from the pins to the farthest finger |
 | ldo_div | 242.3 by 7.7 um | 1865 um2 | 158 fF | 78 rhigh units and a dummy at each end in one row, the FB and PGTAP sections interdigitated so that a gradient moves both ratios together |
 
 layout/check_rules.py measures two rules that the kit's deck does not check in full on every drawn
 block: LU.b (every part of an N+ area outside an N-well within 20 um of a substrate tie) and the
-spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation on this revision.
+spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation at revision 35a0dad (`make rules` in `make test`).
 
 ![ldo_ea](doc/layout_ldo_ea.png)
 ![ldo_pass](doc/layout_ldo_pass.png)
@@ -144,6 +166,7 @@ from the block's table in layout/ports/CELL.ports, as the circuit drives it.
 | VREF, IB | ANALOG INPUT | | |
 | EN, PG | SIGNAL INPUT | | |
 | CLAMP_N | SIGNAL INPUT | SIGNAL INPUT | |
+| CC | ANALOG INOUT | ANALOG INOUT | |
 
 The OBS covers the whole block on every routing layer of the kit's sg13g2_tech.lef (Metal1 to
 TopMetal2), drawn or not, so that nothing is routed over the amplifier's and divider's nodes. It is
@@ -165,8 +188,10 @@ against them for IP. This writer never cuts a pin.
 model/ holds a Python model of the regulator's static error, line and load regulation and output
 noise. Its parameters come from block benches (bench/model_*.sp) run at the same corner through
 signoff, with the drawn blocks extracted. The model bench then runs the whole macro at 1.08 V and
-2 mA and prints the difference on VOUT as model.err_mv. It is at most 0.0021 mV over the three
-corners in the run of the results table. `make model-records` runs the model over line, load and
+2 mA and prints the difference on VOUT as model.err_mv. It is at most 0.121 mV over the three
+corners in the run of the results table. The bench also runs the macro over line (2 mA, 1.08 to
+1.32 V) and load (1.2 V, 50 uA to 2 mA) and prints the model's regulation over the transistors'
+own, 0.945 to 0.991 for line and 0.975 to 0.981 for load, which project rows hold within 10 %. `make model-records` runs the model over line, load and
 noise at the three corners outside CI and writes doc/model.md with its plots.
 
 ## Sequencer

@@ -92,7 +92,7 @@ The blocks keep their ports except the new CC, a port of ldo_ea and ldo_pass joi
    35 uA at ss_cold before the cap limits, and the mirror must carry that without latching GATE low.
 8. **Adaptive loop gain.** At balance GATE follows the mirror's diode node, which falls as the tail
    grows, so the adaptive loop gain is about k gm(sense)/(2 gm(mirror)). Above one the amplifier
-   with the sense loop alone is bistable. With k = 4 it is 0.37 to 0.79 at 2 mA (model bench).
+   with the sense loop alone is bistable. With k = 4 it is 0.45 to 0.79 at 2 mA (`make model-records`, drawn blocks extracted).
 
 ## What the trials reached (schematic, tt, ss_cold and ff_hot, 50 uA and 2 mA)
 From `signoff sim signoff/kreslo.toml reg dropout loop step wakeup iq pd start psrr noise hold
@@ -115,7 +115,7 @@ Dropout 109.7 mV at ss_cold, undershoot 28 to 64 mV, wake-up 2.98 to 4.30 us, po
 4.63 uA at ff_hot, and every other row of the specification met on the schematic.
 
 **Where it falls short: noise.** The noise split (`make noise-split`) puts 55 to 67 % of the power
-in the PMOS mirror XM3/XM4, white and flicker, and 20 to 30 % in the pair. The mirror must carry
+in the PMOS mirror XM3/XM4, white and flicker, and 22 to 30 % in the pair. The mirror must carry
 the full-load tail (about 28 uA at ss_cold with k = 4) with Vsg under 0.6 V at 1.08 V, so it is sized for
 weak inversion at full load, and at 50 uA its gm is above the pair's. Three attempts are recorded
 in doc/failures.md; the noise row stays open with its best figure.

@@ -73,53 +73,59 @@ resistance and capacitance, 1.32 V, 105 C). Typical is the tt corner. Where a ro
 every corner is also run at 1.08, 1.2 and 1.32 V. ldo_ea, ldo_pass and ldo_div are simulated from
 their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with
 estimated wire loads, and "extracted" in the last column means this mix. The figures come from `signoff run signoff/kreslo.toml` in `make test` at
-revision e6b6e16, unless the last column names another run.
+revision 35a0dad (.ci/run on a clean clone, SIGNOFF PASS), from its rows and from the bench outputs
+of the same run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Output voltage | 50 uA, VDD 1.08 to 1.32 V | 0.8981 | 0.8996 | 0.9007 | V | 0.873 to 0.927 | extracted |
-| Output voltage | 2 mA, VDD 1.08 to 1.32 V | 0.8946 | 0.8963 | 0.8972 | V | 0.873 to 0.927 | extracted |
-| Output voltage | 2 mA, 1.08 V, slow devices, 105 C | 0.8933 | | | V | 0.873 to 0.927 | extracted |
-| Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA | 0.8932 | 0.8981 (mean) | 0.9042 | V | 0.865 to 0.935 | extracted |
-| Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 2 mA | 0.8895 | 0.8947 (mean) | 0.9007 | V | 0.865 to 0.935 | extracted |
-| Output sigma, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA and 2 mA | 2.56 | | 2.67 | mV | at most 10 | extracted |
-| Line regulation | 1.08 to 1.32 V, 2 mA | 1.5 | 1.6 | 1.8 | mV | | extracted |
-| Load regulation | 50 uA to 2 mA, 1.2 V | 2.7 | 3.2 | 4.0 | mV | | extracted |
-| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V | | | 108.6 | mV | at most 150 | extracted, corrected bench |
-| Phase margin | 50 uA | 65.2 | 67.3 | 69.5 | deg | at least 45 | extracted |
-| Phase margin | 2 mA | 63.5 | 66.1 | 68.4 | deg | at least 45 | extracted |
-| Unity-gain frequency | 50 uA | 1.76 | 1.87 | 2.01 | MHz | | extracted, make plots |
-| Unity-gain frequency | 2 mA | 6.21 | 6.63 | 6.79 | MHz | | extracted, make plots |
-| Full-load over light-load unity-gain frequency | | 3.09 | 3.54 | 3.85 | | at least 3 | extracted |
-| Undershoot | 50 uA to 2 mA in 1 us | 33.7 | 43.4 | 53.5 | mV | at most 100 | extracted |
-| Overshoot | 2 mA to 50 uA in 1 us | 34.9 | 42.6 | 50.9 | mV | | extracted, make plots |
-| Ground current | 50 uA | | 17.8 | | uA | at most 40 | extracted |
-| Ground current | 2 mA | | 35.4 | | uA | at most 100 | extracted |
-| Ground current, operating point | 50 uA | 12.5 | 17.8 | 27.0 | uA | | extracted, make plots |
-| Ground current, operating point | 2 mA | 30.1 | 35.4 | 44.8 | uA | | extracted, make plots |
-| Power-down supply current | ff_hot, clock running | | | 4.13 | uA | at most 5 | extracted |
-| Supply rejection at 100 kHz | 50 uA | 25.1 | 25.7 | 26.4 | dB | at least 25 (stretch) | extracted |
-| Supply rejection at 100 kHz | 2 mA | 33.7 | 36.0 | 36.0 | dB | at least 25 (stretch) | extracted |
-| Output noise, 10 Hz to 1 MHz | 50 uA, estimate from .noise | 86.3 | 99.0 | 114.1 | uVrms | at most 60 (stretch, missed) | extracted |
-| Output noise, 10 Hz to 1 MHz | 2 mA, estimate from .noise | 62.5 | 73.0 | 87.0 | uVrms | at most 60 (stretch, missed) | extracted |
-| Wake-up, en to READY with VOUT within 2 % | 2 mA | 2.90 | 3.32 | 4.12 | us | at most 5 | extracted, with the sequencer's RTL |
-| Bias start-up to within 5 % | | 0.05 | 0.05 | 0.34 | us | at most 1.28 | extracted |
-| Output from READY on, through wake-up | 50 uA and 2 mA | 0.8931 | | 0.9013 | V | 0.882 to 0.918 | extracted, with the sequencer's RTL |
-| Peak output after clamp release | 50 uA and 2 mA | | | 0.9013 | V | at most 0.927 | extracted, with the sequencer's RTL |
+| Output voltage | 50 uA, VDD 1.08 to 1.32 V | 0.8995 | 0.9002 | 0.9020 | V | 0.873 to 0.927 | extracted |
+| Output voltage | 2 mA, VDD 1.08 to 1.32 V | 0.8967 | 0.8982 | 0.8996 | V | 0.873 to 0.927 | extracted |
+| Output voltage | 2 mA, 1.08 V, slow devices, 105 C | 0.8948 |  |  | V | 0.873 to 0.927 | extracted |
+| Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA | 0.8943 | 0.8989 | 0.9036 | V | 0.865 to 0.935 | extracted |
+| Output voltage, mismatch | 30 samples, ss_cold, 1.08 V, 2 mA | 0.8921 | 0.8961 | 0.9016 | V | 0.865 to 0.935 | extracted |
+| Output sigma, mismatch | 30 samples, ss_cold, 1.08 V, 50 uA and 2 mA | 2.58 |  | 2.74 | mV | at most 10 | extracted |
+| Line regulation | VOUT at 1.32 V less VOUT at 1.08 V, 2 mA | 0.85 | 1.24 | 1.36 | mV |  | extracted |
+| Load regulation | VOUT at 2 mA less VOUT at 50 uA, 1.2 V | -2.54 | -2.05 | -1.99 | mV |  | extracted |
+| Dropout | 2 mA, ss_cold, output 1 % below its value at 1.2 V |  |  | 125.9 | mV | at most 150 | extracted |
+| Phase margin | 50 uA | 56.7 | 64.4 | 71.5 | deg | at least 45 | extracted |
+| Phase margin | 2 mA | 61.9 | 67.8 | 72.1 | deg | at least 45 | extracted |
+| Unity-gain frequency | 50 uA | 2.27 | 2.27 | 2.39 | MHz |  | extracted |
+| Unity-gain frequency | 2 mA | 7.72 | 8.89 | 9.94 | MHz |  | extracted |
+| Full-load over light-load unity-gain frequency |  | 3.24 | 3.92 | 4.39 |  | at least 3 | extracted |
+| Undershoot | 50 uA to 2 mA in 1 us | 36.3 | 56.3 | 81.2 | mV | at most 100 | extracted |
+| Overshoot | 2 mA to 50 uA in 1 us | 54.9 | 73.3 | 94.2 | mV |  | extracted |
+| Ground current | 50 uA |  | 19.3 |  | uA | at most 40 (30, project row) | extracted |
+| Ground current | 2 mA |  | 50.5 |  | uA | at most 100 | extracted |
+| Ground current, operating point | 50 uA | 13.6 | 19.3 | 29.3 | uA |  | extracted |
+| Ground current, operating point | 2 mA | 45.9 | 50.5 | 60.8 | uA |  | extracted |
+| Power-down supply current | ff_hot, clock running |  |  | 4.62 | uA | at most 5 | extracted |
+| Supply rejection at 100 kHz | 50 uA | 40.2 | 40.5 | 40.9 | dB | at least 25 (stretch) | extracted |
+| Supply rejection at 100 kHz | 2 mA | 33.8 | 44.8 | 46.5 | dB | at least 25 (stretch) | extracted |
+| Supply rejection at 1 MHz | 50 uA | 20.5 | 20.5 | 20.8 | dB | at least 20 | extracted |
+| Supply rejection at 1 MHz | 2 mA | 25.9 | 28.1 | 28.1 | dB | at least 20 | extracted |
+| Least supply rejection, 1 kHz to 20 MHz | 50 uA | 9.7 | 12.4 | 12.4 | dB | at least 6 | extracted |
+| Least supply rejection, 1 kHz to 20 MHz | 2 mA | 7.6 | 9.0 | 9.2 | dB | at least 6 | extracted |
+| Least supply rejection, 20 to 100 MHz | 50 uA | 11.9 | 14.4 | 17.2 | dB | at least 0 | extracted |
+| Least supply rejection, 20 to 100 MHz | 2 mA | 2.5 | 2.5 | 2.6 | dB | at least 0 | extracted |
+| Output noise, 10 Hz to 1 MHz | 50 uA, estimate from .noise | 71.1 | 84.4 | 100.7 | uVrms | at most 60 (stretch, missed) | extracted |
+| Output noise, 10 Hz to 1 MHz | 2 mA, estimate from .noise | 59.6 | 73.5 | 92.6 | uVrms | at most 60 (stretch, missed) | extracted |
+| Wake-up, en to READY with VOUT within 2 % | 2 mA | 2.98 | 3.46 | 4.30 | us | at most 5 | extracted, with the sequencer's RTL |
+| Bias start-up to within 5 % |  | 0.05 | 0.05 | 0.33 | us | at most 1.28 | extracted |
+| Output from READY on, through wake-up | 50 uA and 2 mA | 0.8965 |  | 0.9049 | V | 0.882 to 0.918 | extracted, with the sequencer's RTL |
+| Peak output after clamp release | 50 uA and 2 mA |  |  | 0.9049 | V | at most 0.927 | extracted, with the sequencer's RTL |
 
-Line and load regulation are differences of the output voltage rows above. The rows marked
-"make plots" were read from the bench output of `make plots` at revision 864acda, which runs the
-same benches on the same circuits. The ground current, power-down current, dropout and slow-hot rows are
+Line and load regulation are differences of the output voltage rows above: at 2 mA the output
+rises by about 1 mV from 1.08 to 1.32 V and falls by about 2 mV from 50 uA to 2 mA. The unity-gain
+frequency, overshoot and operating-point ground current rows come from the loop and step benches'
+output in the same run. The ground current, power-down current, dropout and slow-hot rows are
 specified at one corner each, so they have a single figure, given as the worst case where the
-corner is an extreme. The dropout row comes from the corrected dropout bench of revision b897475 on
-the circuits of revision e6b6e16, with the same extracted mix (`signoff sim signoff/kreslo.toml
-dropout --corner ss_cold`). The bench of the sign-off run took its reference at 1.2 V before the soft
-start had ended and printed 100.8 mV.
+corner is an extreme. Rejection at 1 MHz at 50 uA has only 0.5 dB of margin at tt, and at the
+crossings of 105 C with 1.08 V it falls below 20 dB (doc/crossings.md).
 
 The regulator's behaviour over the whole range of line and load, and its noise spectrum, are
 given by the Python model ([model.md](model.md)). At 1.08 V and 2 mA it agrees with the
-transistors on the output voltage within 0.002 mV at every corner (model bench in the same run,
-limit 5 mV). The two curves below are from the model (`make model-records`), with the transistors' figures as
+transistors on the output voltage within 0.121 mV at every corner (model bench in the same run,
+limit 5 mV), and on line and load regulation within 5.5 % and 2.5 % (project rows, within 10 %). The two curves below are from the model (`make model-records`), with the transistors' figures as
 circles.
 
 ![Line regulation, model](model_line.png)
@@ -141,6 +147,12 @@ circles.
 ![Load step](plot_step.png)
 
 *Load step from 50 uA to 2 mA and back with 1 us edges, three corners (step bench, `make plots`).*
+
+![Supply rejection](plot_psrr.png)
+
+*Supply rejection from 1 kHz to 100 MHz at 50 uA (dashed) and 2 mA (solid), three corners (psrr
+bench, `make plots`). The ripple is taken at the macro's VDD pin. Above 20 MHz at 2 mA the pass's
+gds against the 20 pF load sets the floor of about 2.5 dB.*
 
 ## Wake-up and power-down
 
@@ -198,16 +210,20 @@ either drops 2 mV at 2 mA.
 
 ## Limitations
 
-- Output noise misses its 60 uVrms stretch goal by up to 54 uVrms. The error amplifier's input pair
-  runs at about 1 uA and its white noise dominates.
-- At the crossing of fast devices, 105 C and 1.08 V, the full-load bandwidth gain is 2.88 against
-  its goal of 3 (doc/crossings.md). The loop stays stable there.
+- Output noise misses its 60 uVrms stretch goal by up to 41 uVrms (100.7 uVrms at ff_hot and
+  50 uA). The amplifier's PMOS mirror carries 55 to 67 % of the noise power: it must carry the
+  full-load tail at 1.08 V, so it sits in weak inversion, and at 50 uA its gm is above the pair's.
+- At the crossings of 105 C with 1.08 V the rejection at 1 MHz falls to 16.9 to 19.7 dB, and at
+  slow devices, 105 C and 1.08 V the rejection at 100 kHz is 20.7 dB at 2 mA. At fast devices,
+  105 C and 1.08 V the full-load bandwidth gain is 2.99999 against its goal of 3
+  (doc/crossings.md). The loop stays stable there.
+- The adaptive loop gain is 0.45 to 0.79 at 2 mA, above the design's budget of 0.5 at tt and
+  ff_hot, though below one (doc/failures.md).
 - Offsets are untrimmed. The output sigma from mismatch is 2.7 mV.
 
 ## Plots
 
 The plots in this datasheet are generated files. `make plots` (doc/plots.py) writes the curves of
-the reg, loop, step and wakeup benches at the three corners, `make model-records` (model/plots.py)
-writes the model's line and load regulation, and `make png` writes the layout pictures. `make plots`
-also writes plot_psrr.png, the supply rejection of the psrr bench from 1 kHz to 100 MHz at both
-loads and the three corners, which this datasheet does not show yet.
+the reg, loop, step, wakeup and psrr benches at the three corners, `make model-records`
+(model/plots.py) writes the model's line and load regulation, and `make png` writes the layout
+pictures. The plots were made at revision 35a0dad with the drawn blocks extracted.

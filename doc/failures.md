@@ -239,7 +239,8 @@ each on the schematic at the three corners with `signoff sim signoff/kreslo.toml
 tt,ss_cold,ff_hot --schematic --samples 0`.
 
 1. Current-buffer compensation with the split-length pair (1.5u/2u bottom fingers, 12u/2u top)
-   and the fixed tail raised from IB/2 to IB: 62 to 98 uVrms, against 63 to 114 uVrms before. The
+   and the fixed tail raised from IB/2 to IB: 62 to 98 uVrms with k = 8, and 59.6 to 100.7 uVrms
+   with k = 4 as built (sign-off run, drawn blocks extracted), against 63 to 114 uVrms before. The
    worst case is ff_hot at 50 uA.
 2. The mirror moved toward strong inversion to lower its gm (four fingers a side of 4u/2u, 4u/4u,
    8u/4u or 2u/2u instead of 8u/2u): at 2 mA, 1.08 V, ss, -40 C the mirror's Vsg left the pair no
@@ -250,8 +251,19 @@ tt,ss_cold,ff_hot --schematic --samples 0`.
    ff_hot at 50 uA only down to 85 uVrms, while the ground current at 2 mA reached 98 to 116 uA at
    tt against 100 uA and the ratio of bandwidths fell to 2.6 to 2.9 at ff_hot.
 
-The noise split (`make noise-split`) gives the cause. The PMOS mirror carries 55 to 67 % of the
-power, white and flicker, and the pair 20 to 30 %. The mirror must carry the full-load tail
+The noise split (`make noise-split` at revision 35a0dad, schematic, 10 Hz to 1 MHz, in uVrms, each
+group's white and flicker noise the root of its sources' summed power) gives the cause:
+
+| Corner | Load | Total | Pair, white | Pair, flicker | Mirror, white | Mirror, flicker | Divider | Snap switch | Buffer XCG, XCG1 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 50 uA | 84.30 | 38.66 | 25.07 | 60.35 | 24.98 | 20.12 | 10.18 | 10.26 |
+| tt | 2 mA | 73.45 | 24.94 | 25.99 | 42.51 | 38.64 | 19.97 | 10.02 | 15.17 |
+| ss_cold | 50 uA | 71.03 | 31.89 | 22.37 | 48.90 | 20.69 | 21.07 | 10.65 | 7.27 |
+| ss_cold | 2 mA | 59.60 | 18.88 | 22.42 | 31.38 | 31.37 | 21.00 | 10.41 | 11.68 |
+| ff_hot | 50 uA | 100.67 | 45.87 | 28.05 | 74.31 | 31.23 | 18.17 | 9.75 | 14.33 |
+| ff_hot | 2 mA | 92.55 | 32.34 | 29.66 | 57.64 | 48.88 | 17.95 | 9.58 | 19.70 |
+
+The PMOS mirror carries 55 to 67 % of the power, white and flicker, and the pair 22 to 30 %. The mirror must carry the full-load tail
 (about 51 uA at ss_cold) with a Vsg that leaves the pair room at 1.08 V, so it is sized for weak
 inversion at full load, and at 50 uA its gm is above the pair's. The row stays open in
 signoff/pending with its best figure.
@@ -263,5 +275,5 @@ falls as the tail grows, so the loop gain is about k gm(sense)/(2 gm(mirror)). A
 amplifier with the sense loop alone is bistable, the open-loop gain changes sign, and VOUT rose with
 load by 0.4 mV at tt and 1.2 mV at ff_hot. The main loop still held the output, and every transient
 bench passed, but the loop bench's phase margin no longer proved stability. k = 4 with Cc cut from
-1.9 to 1.2 pF gives 0.37 to 0.79 and keeps the ratio of bandwidths at 3.2 or more. Holding 0.5 at
+1.9 to 1.2 pF gives 0.45 to 0.79 (`make model-records`, drawn blocks extracted) and keeps the ratio of bandwidths at 3.2 or more. Holding 0.5 at
 ff_hot needs k of about 2.5, which the ugf_gain row does not allow.

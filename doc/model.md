@@ -1,17 +1,20 @@
 # Regulator model
 
 This page is written by `python3 -m model.report` from the records of `make model-records` on
-commit e4cb239; edit model/report.py, not this page. Every figure marked "model" comes from the
-equations below with parameters from the block benches. Every figure marked "transistors" comes
-from ngspice on the whole macro, with ldo_ea, ldo_pass and ldo_div extracted from their layouts
-(capacitance only) and ldo_bias and ldo_pg as schematics.
+commit 35a0dad with uncommitted changes, which runs `signoff sim sweeps/model.toml model_records --corner tt,ss_cold,ff_hot`;
+edit model/report.py, not this page. Every figure marked "model" comes from the equations below
+with parameters from the block benches. Every figure marked "transistors" comes from ngspice on
+the whole macro, with ldo_ea, ldo_pass and ldo_div from their extracted layouts and ldo_bias and
+ldo_pg as schematics, as in the sign-off run.
 
 ## Equations
 
-The model (model/ldo.py) linearises the loop at the point where VOUT = VREF/beta. The pass bench
-finds the gate voltage that carries the load and the divider current there, and the amplifier bench
-finds the input offset Vos that holds GATE at that voltage, with the sense current that the pass
-delivers fed into ISNS. The loop gain then only moves the gate from that point.
+The model (model/ldo.py) linearises the loop about one held gate voltage. The pass bench finds the
+gate voltage that carries the load and the divider current at VREF/beta, and its gm, gds and sense
+current there, which give the loop gain. The amplifier bench gives its gains at that gate. GATE is
+then held 10 mV higher, and the amplifier is run again with the sense current that the pass
+delivers there, which gives the offset Vos. The pass's current at the held gate, through R_out,
+gives V0, the output with GATE held.
 
 | Quantity | Equation |
 |---|---|
@@ -19,25 +22,33 @@ delivers fed into ISNS. The loop gain then only moves the gate from that point.
 | Amplifier gain in the loop | A = A_EA/(1 - L) |
 | Output resistance | R_out = 1/(gds + 1/R_div) |
 | Loop gain | T = beta A gm R_out |
-| Output voltage | VOUT = (VREF + Vos T/(1 + T))/beta |
+| Output voltage | VOUT = (VREF + Vos)/beta x T/(1 + T) + V0/(1 + T) |
 | Load regulation | dVOUT/dIload = -R_out/(1 + T) |
 | Gate tracking of VDD | k = (a_dd - L)/(1 - L) |
 | Line regulation | dVOUT/dVDD = R_out (gds + gm (1 - k))/(1 + T) |
-| Loop gain against frequency | two-stage Miller: R1 = A/gm_EA with C1 at GATE, R_out with C2 at VOUT, Cc between |
+| Gate and output nodes | Y_gate = 1/R1 + s C1 + s Csn/(1 + s Rsn Csn), R1 = A/gm_EA, and Y_out = 1/R_out + s C_L |
+| Loop gain against frequency | T(s) = beta gm_EA gm/(Y_gate Y_out + s gm Cc) |
 | Output noise | v_out = abs(T/(1 + T))/beta sqrt(v_EA^2 + v_div^2) |
 
-The familiar form VOUT = (VREF + Vos)/beta x T/(1 + T) is not used. With Vos taken at the operating
-gate voltage, the 5T's systematic offset already is the finite-gain error, and multiplying VREF by
-T/(1 + T) as well counts it twice. With the same parameters at 1.08 V and 2 mA that form would read
-below the transistors by 4.1 mV at tt, by 3.7 mV at ss_cold, by 4.7 mV at ff_hot.
+The current buffer holds CC at AC ground and hands Cc's current to GATE, so no capacitor joins
+GATE and VOUT. Above the output's pole GATE sees the local feedback gm Cc/C_L, and the loop crosses
+unity near beta gm_EA/(2 pi Cc), lowered by C1/(gm R_out) beside Cc and by the snubber.
+
+The output moves with the loop gain by ((VREF + Vos)/beta - V0)/(1 + T), so the agreement with the
+transistors checks T as well as Vos. For a linear amplifier and pass the held gate drops out. The
+step of 10 mV puts V0 tens of mV from VREF/beta, and keeps the amplifier's gain with the adaptive
+loop, which changes fast where L is near 1, close to its value at the operating gate. With L
+above 1, as with k = 8 before the adaptive part was cut to k = 4, A and T turn negative. The
+regulator is then still held by the main loop, since 1 + T = (1 - L + beta A_EA gm R_out)/(1 - L),
+and the equations keep their form.
 
 | Deck | Block | Parameters |
 |---|---|---|
 | bench/model_div.sp | ldo_div | beta, the 97 % tap, R_div, v_div at FB (.noise) |
-| bench/model_pass.sp | ldo_pass, ISNS into a copy of the sense diode | GATE, gm, gds, sense current and gm_sense at the load |
-| bench/model_pass_ac.sp | ldo_pass with the bench's 20 pF | C1, Cc (with Cgd) and C2 at 1 MHz |
-| bench/model_ea.sp | ldo_ea with ldo_bias and ldo_pg | Vos, A_EA, gm_EA (GATE held), r_sense, a_dd from FB sweeps |
-| bench/model_ea_noise.sp | ldo_ea with ldo_bias and ldo_pg | v_EA, input-referred at FB (.noise) |
+| bench/model_pass.sp | ldo_pass, ISNS into a copy of the sense diode, CC held | GATE, gm, gds, sense current and gm_sense at the load, and the currents at the held gate |
+| bench/model_pass_ac.sp | ldo_pass with the bench's 20 pF, VDD, VOUT and CC held | C1 and the snubber from GATE at 10 kHz and 300 MHz, Cc and C_L from VOUT at 1 MHz |
+| bench/model_ea.sp | ldo_ea with ldo_bias and ldo_pg | A_EA, gm_EA (GATE held), r_sense and a_dd from FB sweeps, then Vos at the held gate |
+| bench/model_ea_noise.sp | ldo_ea with ldo_bias and ldo_pg, a copy of Cc on CC | v_EA, input-referred at FB (.noise) |
 
 ## Agreement with the transistors
 
@@ -46,65 +57,69 @@ records repeat that comparison at every supply and load of the output row.
 
 | Corner | VDD (V) | Load | Model (V) | Transistors (V) | Model less transistors (mV) |
 |---|---|---|---|---|---|
-| tt | 1.08 | 50 uA | 0.89935 | 0.89935 | +0.00 |
-| tt | 1.08 | 2 mA | 0.89527 | 0.89527 | +0.00 |
-| tt | 1.20 | 50 uA | 0.89955 | 0.89955 | +0.00 |
-| tt | 1.20 | 2 mA | 0.89630 | 0.89630 | +0.00 |
-| tt | 1.32 | 50 uA | 0.89970 | 0.89970 | +0.00 |
-| tt | 1.32 | 2 mA | 0.89690 | 0.89690 | +0.00 |
-| ss_cold | 1.08 | 50 uA | 0.89808 | 0.89808 | +0.00 |
-| ss_cold | 1.08 | 2 mA | 0.89461 | 0.89461 | +0.00 |
-| ss_cold | 1.20 | 50 uA | 0.89842 | 0.89842 | +0.00 |
-| ss_cold | 1.20 | 2 mA | 0.89572 | 0.89572 | +0.00 |
-| ss_cold | 1.32 | 50 uA | 0.89868 | 0.89868 | +0.00 |
-| ss_cold | 1.32 | 2 mA | 0.89639 | 0.89639 | +0.00 |
-| ff_hot | 1.08 | 50 uA | 0.90060 | 0.90060 | -0.00 |
-| ff_hot | 1.08 | 2 mA | 0.89573 | 0.89573 | +0.00 |
-| ff_hot | 1.20 | 50 uA | 0.90068 | 0.90068 | -0.00 |
-| ff_hot | 1.20 | 2 mA | 0.89668 | 0.89668 | -0.00 |
-| ff_hot | 1.32 | 50 uA | 0.90073 | 0.90073 | -0.00 |
-| ff_hot | 1.32 | 2 mA | 0.89720 | 0.89720 | -0.00 |
+| tt | 1.08 | 50 uA | 0.90017 | 0.90016 | +0.02 |
+| tt | 1.08 | 2 mA | 0.89741 | 0.89733 | +0.07 |
+| tt | 1.20 | 50 uA | 0.90022 | 0.90020 | +0.01 |
+| tt | 1.20 | 2 mA | 0.89822 | 0.89815 | +0.07 |
+| tt | 1.32 | 50 uA | 0.90024 | 0.90022 | +0.01 |
+| tt | 1.32 | 2 mA | 0.89862 | 0.89857 | +0.05 |
+| ss_cold | 1.08 | 50 uA | 0.89948 | 0.89946 | +0.01 |
+| ss_cold | 1.08 | 2 mA | 0.89679 | 0.89674 | +0.05 |
+| ss_cold | 1.20 | 50 uA | 0.89961 | 0.89960 | +0.01 |
+| ss_cold | 1.20 | 2 mA | 0.89767 | 0.89762 | +0.05 |
+| ss_cold | 1.32 | 50 uA | 0.89971 | 0.89970 | +0.01 |
+| ss_cold | 1.32 | 2 mA | 0.89814 | 0.89810 | +0.04 |
+| ff_hot | 1.08 | 50 uA | 0.90201 | 0.90196 | +0.04 |
+| ff_hot | 1.08 | 2 mA | 0.89884 | 0.89872 | +0.12 |
+| ff_hot | 1.20 | 50 uA | 0.90185 | 0.90181 | +0.04 |
+| ff_hot | 1.20 | 2 mA | 0.89936 | 0.89927 | +0.09 |
+| ff_hot | 1.32 | 50 uA | 0.90171 | 0.90167 | +0.04 |
+| ff_hot | 1.32 | 2 mA | 0.89964 | 0.89956 | +0.07 |
 
 The main parameters at 1.08 V and 2 mA (model):
 
-| Corner | Vos (mV) | A_EA | L | gm (mS) | gds (mS) | T (dB) | GATE (V) |
-|---|---|---|---|---|---|---|---|
-| tt | -3.96 | 23.7 | 0.292 | 22.98 | 2.91 | 46.8 | 0.544 |
-| ss_cold | -4.51 | 24.9 | 0.269 | 25.85 | 2.99 | 47.8 | 0.453 |
-| ff_hot | -3.58 | 22.7 | 0.306 | 20.73 | 2.96 | 45.6 | 0.655 |
+| Corner | GATE (V) | Held gate (V) | Vos (mV) | V0 (V) | A_EA | L | gm (mS) | gds (mS) | T |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.544 | 0.554 | -1.97 | 0.824 | 19.1 | 0.601 | 22.98 | 2.91 | 314 |
+| ss_cold | 0.453 | 0.463 | -2.45 | 0.817 | 23.2 | 0.446 | 25.85 | 2.99 | 301 |
+| ff_hot | 0.655 | 0.665 | -0.85 | 0.833 | 16.1 | 0.794 | 20.73 | 2.96 | 451 |
 
 ## Line and load regulation
 
 The curves are the output-voltage equation at each supply and load, with the block benches rerun
 there (model). The circles are the transistors. The slopes from the regulation equations are given
-beside the slope of each curve, so the two can be compared.
+beside the slope of each curve, so the two can be compared. The model bench (`python3 -m
+model.bench`) prints the two end-to-end figures of the sign-off rows in mV, from the model and from
+the regulation bench's transient, with the model over the transistors: line regulation as VOUT at
+1.32 V less VOUT at 1.08 V at 2 mA (line_model_mv, line_tran_mv, line_ratio), and load regulation
+as VOUT at 2 mA less VOUT at 50 uA at 1.2 V (load_model_mv, load_tran_mv, load_ratio).
 
 ![Line regulation](model_line.png)
 
 | Corner | Load | VOUT at 1.08 V | at 1.20 V | at 1.32 V | Slope of the curve (mV/V) | Equation at 1.08 V (mV/V) | at 1.32 V (mV/V) |
 |---|---|---|---|---|---|---|---|
-| tt | 50 uA | 0.89935 | 0.89955 | 0.89970 | 1.46 | 1.63 | 0.83 |
-| tt | 2 mA | 0.89527 | 0.89630 | 0.89690 | 6.77 | 14.88 | 3.65 |
-| ss_cold | 50 uA | 0.89808 | 0.89842 | 0.89868 | 2.52 | 2.82 | 1.72 |
-| ss_cold | 2 mA | 0.89461 | 0.89572 | 0.89639 | 7.42 | 14.89 | 4.24 |
-| ff_hot | 50 uA | 0.90060 | 0.90068 | 0.90073 | 0.53 | 0.48 | -0.03 |
-| ff_hot | 2 mA | 0.89573 | 0.89668 | 0.89720 | 6.14 | 13.74 | 3.08 |
+| tt | 50 uA | 0.90017 | 0.90022 | 0.90024 | 0.26 | 0.32 | -0.03 |
+| tt | 2 mA | 0.89741 | 0.89822 | 0.89862 | 5.07 | 17.23 | 1.95 |
+| ss_cold | 50 uA | 0.89948 | 0.89961 | 0.89971 | 0.99 | 1.22 | 0.64 |
+| ss_cold | 2 mA | 0.89679 | 0.89767 | 0.89814 | 5.62 | 18.79 | 2.78 |
+| ff_hot | 50 uA | 0.90201 | 0.90185 | 0.90171 | -1.23 | -1.58 | -1.38 |
+| ff_hot | 2 mA | 0.89884 | 0.89936 | 0.89964 | 3.34 | 7.54 | 0.61 |
 
 ![Load regulation](model_load.png)
 
 | Corner | VDD (V) | VOUT at 50 uA | at 2 mA | Slope of the curve (mV/mA) | Equation at 50 uA (mV/mA) | at 2 mA (mV/mA) |
 |---|---|---|---|---|---|---|
-| tt | 1.08 | 0.89935 | 0.89527 | -2.093 | -15.894 | -1.554 |
-| tt | 1.20 | 0.89955 | 0.89630 | -1.666 | -14.057 | -1.025 |
-| tt | 1.32 | 0.89970 | 0.89690 | -1.439 | -12.568 | -0.851 |
-| ss_cold | 1.08 | 0.89808 | 0.89461 | -1.777 | -11.347 | -1.357 |
-| ss_cold | 1.20 | 0.89842 | 0.89572 | -1.383 | -9.920 | -0.911 |
-| ss_cold | 1.32 | 0.89868 | 0.89639 | -1.175 | -8.808 | -0.743 |
-| ff_hot | 1.08 | 0.90060 | 0.89573 | -2.501 | -22.249 | -1.757 |
-| ff_hot | 1.20 | 0.90068 | 0.89668 | -2.053 | -20.604 | -1.210 |
-| ff_hot | 1.32 | 0.90073 | 0.89720 | -1.810 | -19.083 | -1.027 |
+| tt | 1.08 | 0.90017 | 0.89741 | -1.419 | -8.884 | -1.089 |
+| tt | 1.20 | 0.90022 | 0.89822 | -1.023 | -7.153 | -0.496 |
+| tt | 1.32 | 0.90024 | 0.89862 | -0.827 | -5.858 | -0.398 |
+| ss_cold | 1.08 | 0.89948 | 0.89679 | -1.377 | -5.709 | -1.106 |
+| ss_cold | 1.20 | 0.89961 | 0.89767 | -0.999 | -4.577 | -0.545 |
+| ss_cold | 1.32 | 0.89971 | 0.89814 | -0.807 | -3.690 | -0.441 |
+| ff_hot | 1.08 | 0.90201 | 0.89884 | -1.625 | -19.251 | -0.743 |
+| ff_hot | 1.20 | 0.90185 | 0.89936 | -1.277 | -17.137 | -0.404 |
+| ff_hot | 1.32 | 0.90171 | 0.89964 | -1.062 | -15.523 | -0.321 |
 
-The lowest model output over the grid is 0.89527 V at tt (1.08 V, 2 mA), 0.89461 V at ss_cold (1.08 V, 2 mA), 0.89573 V at ff_hot (1.08 V, 2 mA).
+The lowest model output over the grid is 0.89741 V at tt (1.08 V, 2 mA), 0.89679 V at ss_cold (1.08 V, 2 mA), 0.89884 V at ff_hot (1.08 V, 2 mA).
 
 ## Noise
 
@@ -115,34 +130,34 @@ is bench/noise.sp on the macro at the typical corner, an estimate from .noise.
 
 | Corner | VDD (V) | Load | Model (uVrms) | Transistors, .noise (uVrms) | Model unity-gain frequency (MHz) |
 |---|---|---|---|---|---|
-| tt | 1.20 | 50 uA | 97.2 | 99.0 | 1.87 |
-| tt | 1.20 | 2 mA | 72.7 | 73.0 | 6.39 |
-| ss_cold | 1.08 | 50 uA | 84.6 | not run | 1.76 |
-| ss_cold | 1.08 | 2 mA | 62.3 | not run | 6.52 |
-| ff_hot | 1.32 | 50 uA | 112.2 | not run | 2.01 |
-| ff_hot | 1.32 | 2 mA | 86.6 | not run | 5.99 |
+| tt | 1.20 | 50 uA | 83.5 | 84.4 | 2.12 |
+| tt | 1.20 | 2 mA | 73.1 | 73.5 | 8.17 |
+| ss_cold | 1.08 | 50 uA | 70.3 | not run | 2.14 |
+| ss_cold | 1.08 | 2 mA | 59.4 | not run | 9.57 |
+| ff_hot | 1.32 | 50 uA | 99.7 | not run | 2.22 |
+| ff_hot | 1.32 | 2 mA | 92.0 | not run | 6.98 |
 
 At the typical corner, by frequency (nV/sqrt(Hz)):
 
 | Frequency (Hz) | Load | Amplifier at FB | Divider at FB | Model at VOUT | Transistors at VOUT | Model over transistors |
 |---|---|---|---|---|---|---|
-| 10 | 50 uA | 2721.6 | 218.7 | 3273.9 | 3279.8 | 1.00 |
-| 100 | 50 uA | 863.6 | 78.3 | 1039.8 | 1041.7 | 1.00 |
-| 1 k | 50 uA | 282.4 | 31.5 | 340.7 | 341.3 | 1.00 |
-| 10 k | 50 uA | 114.6 | 18.9 | 139.2 | 139.4 | 1.00 |
-| 100 k | 50 uA | 80.4 | 16.7 | 98.4 | 98.5 | 1.00 |
-| 1 M | 50 uA | 76.7 | 16.4 | 87.1 | 92.2 | 0.95 |
-| 10 | 2 mA | 3354.1 | 218.7 | 4027.2 | 4035.6 | 1.00 |
-| 100 | 2 mA | 1061.6 | 78.3 | 1275.3 | 1278.0 | 1.00 |
-| 1 k | 2 mA | 338.5 | 31.5 | 407.4 | 408.2 | 1.00 |
-| 10 k | 2 mA | 115.7 | 18.9 | 140.4 | 140.7 | 1.00 |
+| 10 | 50 uA | 2774.6 | 218.7 | 3338.5 | 3340.8 | 1.00 |
+| 100 | 50 uA | 879.3 | 78.3 | 1058.9 | 1059.6 | 1.00 |
+| 1 k | 50 uA | 283.9 | 31.5 | 342.7 | 342.9 | 1.00 |
+| 10 k | 50 uA | 106.6 | 18.9 | 129.8 | 129.9 | 1.00 |
+| 100 k | 50 uA | 66.6 | 16.7 | 82.4 | 82.4 | 1.00 |
+| 1 M | 50 uA | 62.3 | 16.4 | 75.9 | 78.9 | 0.96 |
+| 10 | 2 mA | 3759.9 | 218.7 | 4516.1 | 4529.4 | 1.00 |
+| 100 | 2 mA | 1189.7 | 78.3 | 1429.6 | 1433.8 | 1.00 |
+| 1 k | 2 mA | 378.4 | 31.5 | 455.3 | 456.6 | 1.00 |
+| 10 k | 2 mA | 126.4 | 18.9 | 153.2 | 153.6 | 1.00 |
 | 100 k | 2 mA | 57.0 | 16.7 | 71.2 | 71.3 | 1.00 |
-| 1 M | 2 mA | 47.4 | 16.4 | 59.4 | 60.2 | 0.99 |
+| 1 M | 2 mA | 44.4 | 16.4 | 56.1 | 56.9 | 0.99 |
 
-At 50 uA the two spectra agree within 0.2 % up to 100 kHz, the model reads -5.5 % at 1 MHz, and the integrated figure differs by -1.7 % (97.2 against 99.0 uVrms). At 2 mA the two spectra agree within 0.2 % up to 100 kHz, the model reads -1.3 % at 1 MHz, and the integrated figure differs by -0.4 % (72.7 against 73.0 uVrms). The model shapes only the amplifier's and the divider's densities, with a loop of two
-poles and a zero. It leaves out the pass array's channel noise, the mirror pole of the amplifier and
-any noise that reaches GATE other than through the amplifier's input, so it is least exact near the
-loop's unity-gain frequency, where the loop no longer suppresses them.
+At 50 uA the two spectra agree within 0.1 % up to 100 kHz, the model reads -3.9 % at 1 MHz, and the integrated figure differs by -1.1 % (83.5 against 84.4 uVrms). At 2 mA the two spectra agree within 0.3 % up to 100 kHz, the model reads -1.3 % at 1 MHz, and the integrated figure differs by -0.5 % (73.1 against 73.5 uVrms). The model shapes only the amplifier's and the divider's densities, through the
+current-buffer loop above. It leaves out the pass array's channel noise, the mirror's pole, the
+buffer's pole at CC and any noise that reaches GATE other than through the amplifier's input, so it
+is least exact near the loop's unity-gain frequency, where the loop no longer suppresses them.
 
 ## Failures
 
