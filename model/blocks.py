@@ -146,17 +146,22 @@ def parameters(div, pas, ea, caps=None, frequency=None, noise_ea=None):
                       frequency=frequency, noise_ea=noise_ea, noise_div=div["noise"], **caps)
 
 
+def static_blocks(corner, vdd, iload, div, tag):
+    """The pass and amplifier benches at one supply and load: the pass where it carries the load and
+    the divider current at VREF/beta, and the amplifier there and at the held gate."""
+    vout = VREF / div["beta"]
+    tables = pass_sweeps(corner, f"{tag}_pass", vdd, vout)
+    pas = pass_array(tables, [iload + vout / div["r_div"]])[0]
+    return pas, amplifier(corner, tag, div, tables, pas)
+
+
 def operating_point(corner, vdd, iload, div, tag="op"):
     """Every parameter of the model at one supply and load, and the bench values behind them."""
     vout = VREF / div["beta"]
-    current = iload + vout / div["r_div"]
-    tables = pass_sweeps(corner, f"{tag}_pass", vdd, vout)
-    pas = pass_array(tables, [current])[0]
-    pgtap = div["tap"] * vout
-    ea = amplifier(corner, tag, div, tables, pas)
+    pas, ea = static_blocks(corner, vdd, iload, div, tag)
     caps = pass_capacitance(corner, f"{tag}_pass_ac", pas["vdd_pin"], vout, pas["gate"])
     frequency, noise_ea = amplifier_noise(corner, f"{tag}_ea_noise", pas["vdd_pin"],
-                                          ea["feedback"], pas["isense"], pgtap,
+                                          ea["feedback"], pas["isense"], div["tap"] * vout,
                                           pas["gate_leakage"])
     if len(frequency) != len(div["frequency"]) or \
             np.any(np.abs(frequency / div["frequency"] - 1) > 1e-6):
@@ -166,7 +171,4 @@ def operating_point(corner, vdd, iload, div, tag="op"):
 
 def static_point(corner, vdd, iload, div, tag):
     """The model's DC parameters at one supply and load, without the capacitance and noise benches."""
-    vout = VREF / div["beta"]
-    tables = pass_sweeps(corner, f"{tag}_pass", vdd, vout)
-    pas = pass_array(tables, [iload + vout / div["r_div"]])[0]
-    return parameters(div, pas, amplifier(corner, tag, div, tables, pas))
+    return parameters(div, *static_blocks(corner, vdd, iload, div, tag))

@@ -4,7 +4,6 @@ import json
 import sys
 from pathlib import Path
 
-
 from . import blocks, ldo, ngspice
 from .bench import NOISE_BAND, environment, transistors
 
