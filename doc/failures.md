@@ -277,3 +277,17 @@ load by 0.4 mV at tt and 1.2 mV at ff_hot. The main loop still held the output, 
 bench passed, but the loop bench's phase margin no longer proved stability. k = 4 with Cc cut from
 1.9 to 1.2 pF gives 0.45 to 0.79 (`make model-records`, drawn blocks extracted) and keeps the ratio of bandwidths at 3.2 or more. Holding 0.5 at
 ff_hot needs k of about 2.5, which the ugf_gain row does not allow.
+
+## Interior dummies shorted the adaptive tail to VSS
+With four adaptive copies the first pattern kept five columns a row (DDADD over DASAD). The layout
+ties each dummy to the block's edge with a Metal1 bar, which is right for a dummy at the end of a
+row but ran across the active copy beside an interior one, so LVS found TAIL and CAP on VSS. The
+rows are now DAD over DASAD over DAD, centred on the widest, so every dummy sits at the end of its
+row.
+
+## Model held the gate too far from its operating point
+The first linearised model took Vos and V0 at the amplifier's balanced output. With k = 8 at ff_hot that gate
+lay 60 to 80 mV from the operating gate, where the amplifier's gain with the adaptive loop has
+changed, and the model's VOUT was 1.9 mV off with the wrong sign of load regulation. The gate is
+now held 10 mV above the operating gate. With k = 4 the model agrees within 0.12 mV at every corner
+in the sign-off run.
