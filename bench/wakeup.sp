@@ -36,7 +36,7 @@ XLOAD vout 0 set tb_load
 .tran 1n {tstop}
 
 .control
-save vout ready timeout en
+save vout ready timeout en clamp_n pg_macro
 run
 
 * levels before enable and at the end
@@ -93,5 +93,32 @@ if settled
 else
   echo "wakeup: VOUT did not end in the band with READY high, so no figure is printed"
 end
+
+* clamp release to power-good, the soft start's share of the wake-up
+meas tran clamp_peak max v(clamp_n) from=$&ten_s to=$&tstop_s
+meas tran pg_peak max v(pg_macro) from=$&ten_s to=$&tstop_s
+if (clamp_peak gt half) and (pg_peak gt half)
+  meas tran t_release when v(clamp_n)=$&half rise=1 td=$&ten_s
+  meas tran t_pg when v(pg_macro)=$&half rise=1 td=$&t_release
+  let release_to_pg_us = (t_pg - t_release)*1e6
+  print release_to_pg_us
+else
+  echo "wakeup: the clamp or PG never rose, so no release-to-PG time is printed"
+end
+if timeout_rose
+  meas tran t_timeout when v(timeout)=$&half rise=1 td=$&ten_s
+  let timeout_us = (t_timeout - ten_s)*1e6
+  print timeout_us
+end
+
+* A TIMEOUT in a wake-up that meets the specification's 5 us is a false fault flag.
+let wakeup_limit_us = 5
+let false_timeout = 0
+if settled
+  if timeout_rose and (wakeup_us le wakeup_limit_us)
+    let false_timeout = 1
+  end
+end
+print false_timeout
 .endc
 .end

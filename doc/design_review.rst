@@ -15,7 +15,7 @@ and its circuits, and simulated them in benches of its own. W1 to W4 come from t
 the soft start that C3 added to the error amplifier. Its reviewer read only the specification and
 the changed plan, and simulated the amplifier in a bench of its own. L1 was found by the
 sequencer's testbench, whose reference model was written from the plan's description of the
-sequencer.
+sequencer. T1 comes from a mismatch run of the wake-up with the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ sequencer.
      - Gate slew after the clamp releases takes longer than 0.35 us with a 1 to 2 uA tail.
      - Costs margin
      - None needed. The rise is Miller-limited near 1 V/us, which still leaves wake-up well inside
-       5 us and the 160-cycle timeout.
+       5 us and the 200-cycle timeout.
      - wakeup at every corner
    * - V4
      - The sense ratio is nearer 1/300 than 1/400, because the sense drain sits at the ISNS diode.
@@ -346,3 +346,9 @@ sequencer.
      - The RTL holds the enable until the en synchroniser is empty, at the cost of at most two
        clocked cycles after en falls in OFF. The reference model does the same.
      - seq bench (short en pulses, en falling in every state, random episodes)
+   * - T1
+     - Over 100 mismatch samples at ss_cold and 2 mA, four wake-ups of 4.60 to 4.70 us raised
+       TIMEOUT at 4.58 us.
+     - Product failure
+     - TIMEOUT ends 200 cycles after release, 5.34 us after en, beyond the wake-up limit.
+     - timeout_false, timeout_false_mc

@@ -13,8 +13,11 @@ module kreslo_seq (
     output logic timeout
 );
 
+    // TIMEOUT rises 267 clock edges after en (269 on the first wake-up after reset), 5.34 us at
+    // 50 MHz and beyond the 5 us wake-up limit, so a wake-up that meets the limit never raises it,
+    // even with the clock 6 % fast.
     localparam int SettleCycles  = 64;
-    localparam int TimeoutCycles = 160;
+    localparam int TimeoutCycles = 200;
     localparam int PgHighCycles  = 4;
     localparam int PgLowCycles   = 128;
 

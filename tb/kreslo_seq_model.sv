@@ -14,7 +14,7 @@ module kreslo_seq_model (
 );
 
     localparam int SettleCycles  = 64;
-    localparam int TimeoutCycles = 160;
+    localparam int TimeoutCycles = 200;
     localparam int PgHighCycles  = 4;
     localparam int PgLowCycles   = 128;
 

@@ -9,6 +9,11 @@ module kreslo_seq_tb;
     localparam int  Episodes   = 400;
     localparam int  ShownFails = 20;
 
+    // Timeout counts from clamp release, and from en on a first wake-up after reset, which also
+    // clocks the reset release's two flops
+    localparam int  TimeoutCycles = 200;
+    localparam int  EnToTimeout   = 2 + 3 + 64 + TimeoutCycles;
+
     // Model phases and output positions
     localparam int OFF = 0, SETTLE = 1, RELEASE = 2, WAIT_PG = 3, READY = 4;
     localparam int BiasEnOut = 0, ClampNOut = 1, ReadyOut = 2, TimeoutOut = 3;
@@ -246,7 +251,9 @@ module kreslo_seq_tb;
         // en falls after a timeout, which must clear it
         reset_and_idle();
         set_en(1);
-        cycles(260);
+        cycles(EnToTimeout + 10);
+        if (timeout !== 1'b1)
+            fail("no timeout before en fell");
         set_en(0);
         cycles(6);
         if (timeout !== 1'b0)
@@ -276,10 +283,16 @@ module kreslo_seq_tb;
 
     // Directed: pg never rises, then rises late
     task automatic pg_never_rises();
+        int en_cycle;
         $display("case: pg never rises");
         reset_and_idle();
         set_en(1);
-        expect_cycles("timeout from clamp_n", ClampNOut, TimeoutOut, 160);
+        en_cycle = cycle;
+        expect_cycles("timeout from clamp_n", ClampNOut, TimeoutOut, TimeoutCycles);
+        if (cycle - en_cycle != EnToTimeout)
+            fail($sformatf("timeout from en took %0d cycles, expected %0d", cycle - en_cycle, EnToTimeout));
+        else
+            $display("check: timeout from en took %0d cycles", cycle - en_cycle);
         cycles(100);
         if (timeout !== 1'b1 || ready !== 1'b0)
             fail("timeout not held while pg stays low");
@@ -341,7 +354,7 @@ module kreslo_seq_tb;
     // Directed: reset asserted in every phase, with en high and low at the release
     task automatic reset_everywhere();
         $display("case: reset in every state");
-        for (int delay = 0; delay < 260; delay += 3) begin
+        for (int delay = 0; delay < EnToTimeout + 30; delay += 3) begin
             reset_and_idle();
             set_en(1);
             if (delay > 100)
@@ -387,7 +400,7 @@ module kreslo_seq_tb;
             0: return pick(1, 6);
             1: return pick(60, 70);
             2: return pick(120, 136);
-            3: return pick(155, 170);
+            3: return pick(TimeoutCycles - 5, TimeoutCycles + 10);
             default: return pick(1, 400);
         endcase
     endfunction

@@ -38,7 +38,7 @@ electrical table over the corners, the wake-up sequence and the layout.
 | ldo_pass | VDD VSS GATE CLAMP_N ISNS VOUT CC | 480 um by 0.15 um PMOS pass in 96 fingers, a 1.2 um sense finger inside the array (N = 400), a gate clamp, the 1.2 pF MIM compensation capacitor from VOUT to CC, and a gate snubber (16 kOhm rhigh and 2.6 pF MIM to VDD). |
 | ldo_div | VOUT PGTAP FB VSS | 78 rhigh units in the ratio 11 : 2 : 65, about 115 kOhm. FB is 5/6 of VOUT and PGTAP trips power-good at 0.873 V. Written by spice/ldo_div.py. |
 | ldo_pg | VDD VSS EN IB VREF PGTAP PG | Five-transistor NMOS-input comparator, a PMOS gain stage sized to its mirror, and an inverter. The gain stage is needed because the 5T output falls only to its tail node, near 0.5 V at ff_hot and 1.08 V. |
-| kreslo_seq | clk rst_n en pg bias_en clamp_n ready timeout | Wake-up sequencer (OFF, SETTLE for 64 cycles, RELEASE, WAIT_PG, READY) with two-flop synchronisers, a 4-cycle power-good filter, a 160-cycle timeout and a 128-cycle filter on power-good loss in READY. One sg13g2_lgcp_1 gates every flop's clock. |
+| kreslo_seq | clk rst_n en pg bias_en clamp_n ready timeout | Wake-up sequencer (OFF, SETTLE for 64 cycles, RELEASE, WAIT_PG, READY) with two-flop synchronisers, a 4-cycle power-good filter, a 200-cycle timeout that ends beyond the 5 us wake-up limit and a 128-cycle filter on power-good loss in READY. One sg13g2_lgcp_1 gates every flop's clock. |
 
 The macro is `kreslo_ldo` (VDD VSS VREF EN_BIAS CLAMP_N VOUT PG) in spice/kreslo_ldo.spice, and
 `kreslo_core` brings the feedback net out in two pieces for the loop bench.
@@ -210,6 +210,14 @@ The clock gate's enable also holds while the en synchroniser is not empty. Gated
 state alone, a short en pulse would leave a stale 1 in the synchroniser with its clock stopped, and
 the next wake-up would come one or two cycles early. The model keeps the clock running in the same
 way.
+
+TIMEOUT rises 200 cycles after clamp release, which is 267 cycles after en (269 on the first
+wake-up after reset, whose reset release takes two clocked cycles), 5.34 us at 50 MHz. That is
+beyond the 5 us wake-up limit, so a wake-up that meets the limit never raises TIMEOUT, even with the
+clock up to 6 % fast, and TIMEOUT means that the limit was missed. The seq bench checks both counts.
+The wakeup bench prints false_timeout, 1 for a wake-up that meets 5 us and still raises TIMEOUT.
+The project rows timeout_false (every corner, both loads) and timeout_false_mc (100 mismatch
+samples at ss_cold and 2 mA, where clamp release to power-good spreads most) hold it at 0.
 
 The flow bench (flow/flow.py) takes the sequencer through the stock OpenROAD flow in `$FLOW_HOME`
 (platform ihp-sg13g2) to detailed routing with CORNERS = slow fast, at 50 MHz. flow/timing.tcl then

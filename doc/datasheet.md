@@ -45,7 +45,7 @@ domain and drives EN_BIAS and CLAMP_N through standard cells.
 | bias_en | kreslo_seq | SIGNAL | OUTPUT | To EN_BIAS |
 | clamp_n | kreslo_seq | SIGNAL | OUTPUT | To CLAMP_N |
 | ready | kreslo_seq | SIGNAL | OUTPUT | Output in regulation |
-| timeout | kreslo_seq | SIGNAL | OUTPUT | Power-good not seen 160 cycles after clamp release |
+| timeout | kreslo_seq | SIGNAL | OUTPUT | READY not reached 200 cycles after clamp release, 5.34 us after en, so the wake-up has missed its 5 us limit |
 
 The drawn blocks have LEF abstracts of their own with the pins of each block (build/lef/, written by
 `make lef`).
@@ -169,10 +169,19 @@ clock cycles of 20 ns.
 
 After clamp release the error amplifier's reference input is ramped from a copy of the bias
 current, and it is snapped to VREF once PG rises. The output therefore rises without overshoot,
-and READY rises with VOUT already inside 2 % of 0.90 V. TIMEOUT is set if pg is not seen 160
-cycles after RELEASE (about 4.6 us after en) and stays set until en falls. READY can still follow a
-late pg. en falling in any state clamps the pass gate and returns the sequencer to OFF one cycle
-after its synchroniser. Wait for READY before you start the PLL, and treat TIMEOUT as a fault.
+and READY rises with VOUT already inside 2 % of 0.90 V. TIMEOUT is set if READY has not risen
+200 cycles after RELEASE, and stays set until en falls. That is 267 cycles after en, or 269 on the
+first wake-up after reset, whose reset release takes two clocked cycles: 5.34 us at 50 MHz, beyond
+the 5 us wake-up limit (seq bench). A wake-up that meets the limit therefore never raises TIMEOUT,
+even with the clock up to 6 % fast. READY can still follow a late pg. en falling in any state
+clamps the pass gate and returns the sequencer to OFF one cycle after its synchroniser. Wait for
+READY before you start the PLL, and treat TIMEOUT as a fault: the wake-up has missed its limit.
+
+Clamp release to power-good is the soft start's ramp, and it spreads with mismatch of the bias
+current and the ramp mirror. Over 100 mismatch samples at ss_cold and 2 mA it takes 2.48 to
+3.21 us (mean 2.80 us, sigma 0.17 us), and the wake-up 3.98 to 4.70 us, with no TIMEOUT in any
+sample (wakeup bench, `signoff sim signoff/kreslo.toml wakeup --corner ss_cold --at iload=2e-3
+--samples 100`, drawn blocks extracted, with the sequencer's RTL).
 
 In power-down (en low) the bias is off, the clamp holds the pass gate at VDD, PG is held low and
 no flop of the sequencer is clocked, because the clock gate's enable is low. The power-down

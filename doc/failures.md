@@ -291,3 +291,14 @@ lay 60 to 80 mV from the operating gate, where the amplifier's gain with the ada
 changed, and the model's VOUT was 1.9 mV off with the wrong sign of load regulation. The gate is
 now held 10 mV above the operating gate. With k = 4 the model agrees within 0.12 mV at every corner
 in the sign-off run.
+
+## TIMEOUT rose in wake-ups that met the limit
+The sequencer's timeout ended 160 cycles after clamp release, 4.58 us after en, only 0.28 us after
+the nominal wake-up at ss_cold and 2 mA. Clamp release to power-good is the soft start's ramp on
+IB/4, and it follows the untrimmed bias current and the small ramp mirror. Over 100 mismatch
+samples at ss_cold and 2 mA it took 2.80 us on average with a sigma of 0.17 us and at most 3.21 us,
+and four samples raised TIMEOUT in wake-ups of 4.60 to 4.70 us that met the 5 us limit (wakeup
+bench with `--samples 100` on the 160-cycle RTL). The corner runs had shown 0.29 us of margin,
+because they carry no mismatch. The timeout now ends 200 cycles after release, 5.34 us after en and
+beyond the wake-up limit, so it flags only a wake-up that has missed the limit. The same 100
+samples then raised no TIMEOUT, and the rows timeout_false and timeout_false_mc keep the count at 0.
