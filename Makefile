@@ -15,7 +15,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 include mk/seq.mk
 include mk/model.mk
 
-.PHONY: all build generated layout lef lef-test rules rules-test flow flow-test png plots sim test crossings noise-split noise-split-test clean
+.PHONY: all build generated layout lef lef-test rules rules-test flow flow-test seq-netlist-test png plots sim test crossings noise-split noise-split-test clean
 
 all: sim
 
@@ -49,12 +49,15 @@ rules-test:
 	$(PYTHON_EXE) -m unittest -v tests.test_rules
 
 # Take the sequencer through the stock OpenROAD flow into build/flow
-flow: seq
-	python3 flow/flow.py
+flow: $(SEQ_ROUTED)
 
 # Test the flow script's report parsing
 flow-test:
 	$(PYTHON_EXE) -m unittest -v tests.test_flow
+
+# Test the sequencer's netlist writer
+seq-netlist-test:
+	$(PYTHON_EXE) -m unittest -v tests.test_seq_netlist
 
 # Render the layout pictures for the datasheet
 png: layout
@@ -74,7 +77,7 @@ sim: build
 	cat build/sim/spec/table.md
 
 # Sign off every configuration
-test: build model-test rules-test flow-test lef-test noise-split-test rules
+test: build model-test rules-test flow-test seq-netlist-test lef-test noise-split-test rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

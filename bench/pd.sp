@@ -1,7 +1,7 @@
-* Kreslo power-down current, gate-level sequencer with the clock running
+* Kreslo power-down current, routed sequencer with the clock running
 
 .include macro.inc
-.include ../build/seq/kreslo_seq_gl.spice
+.include ../build/seq/kreslo_seq_routed.spice
 .include sg13g2_stdcell.spice
 .include tb.inc
 .param vdd=1.2
@@ -21,8 +21,9 @@ VEN ens 0 0
 XRST rst_n rsts vdd 0 tb_ctl
 XEN en ens vdd 0 tb_ctl
 
-* sequencer on the macro's supply
-XSEQ clk rst_n en pg bias_a clamp_a ready_a timeout_a vdd 0 kreslo_seq_gl
+* routed sequencer on the macro's supply, through an ammeter
+VSEQ vdd vdd_seq 0
+XSEQ clk rst_n en pg bias_a clamp_a ready_a timeout_a vdd_seq 0 kreslo_seq_routed
 
 * kit buffers between the logic and the macro
 XBIAS bias_en bias_a vdd 0 tb_ctl
@@ -39,11 +40,13 @@ XLOAD vout 0 set tb_load
 * The window holds a whole number of clock periods, so the clock gate's charge per cycle is
 * counted exactly.
 .tran 1n {tstop}
-.save i(vs) v(vout) v(bias_en) v(clamp_n)
+.save i(vs) i(vseq) v(vout) v(bias_en) v(clamp_n)
 
-* supply current and levels in the window
+* supply current, the sequencer's share and levels in the window
 .meas tran ivdd avg i(vs) from={tstart} to={tstop}
 .meas tran ipd_ua param='-ivdd*1e6'
+.meas tran iseq avg i(vseq) from={tstart} to={tstop}
+.meas tran iseq_ua param='iseq*1e6'
 .meas tran vout_off avg v(vout) from={tstart} to={tstop}
 .meas tran bias_en_max max v(bias_en) from={tstart} to={tstop}
 .meas tran clamp_n_max max v(clamp_n) from={tstart} to={tstop}

@@ -36,6 +36,7 @@ def main():
     parser.add_argument("kit", help="the kit's standard-cell SPICE")
     parser.add_argument("--top", default="kreslo_seq")
     parser.add_argument("--name", default="kreslo_seq_gl")
+    parser.add_argument("--ports", help="port order of the subcircuit, comma-separated, every port once")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args()
 
@@ -64,6 +65,13 @@ def main():
             if isinstance(bit, int) and bit not in names:
                 names[bit] = node_name(net if len(bits) == 1 else f"{net}[{index}]")
 
+    # Put the ports in the asked order, since a routed netlist lists them alphabetically
+    if args.ports:
+        order = args.ports.split(",")
+        if len(set(order)) != len(order) or set(order) != set(ports):
+            raise SystemExit(f"error: --ports {','.join(order)} differs from the module's ports {','.join(ports)}")
+        ports = order
+
     def node(bit):
         if bit == "0":
             return "VSS"
@@ -84,12 +92,19 @@ def main():
         connections = cell["connections"]
         missing = [pin for pin in pins if pin not in POWER and pin not in connections]
         extra = [pin for pin in connections if pin not in pins]
+
+        # Leave an unconnected output open, as on a clock tree's dummy load
+        directions = design["modules"].get(kind, {}).get("ports", {})
+        open_outputs = [pin for pin in missing if directions.get(pin, {}).get("direction") == "output"]
+        missing = [pin for pin in missing if pin not in open_outputs]
         if missing or extra:
             raise SystemExit(f"error: {kind} pins differ from the kit (missing {missing}, extra {extra})")
         nodes = []
         for pin in pins:
             if pin in POWER:
                 nodes.append(pin)
+            elif pin in open_outputs:
+                nodes.append(names.setdefault(f"open{index}_{pin}", f"open{index}_{pin}"))
             else:
                 bits = connections[pin]
                 if len(bits) != 1:

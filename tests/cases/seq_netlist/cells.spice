@@ -1,0 +1,7 @@
+* Three cells in the kit's port order, for the netlist writer's tests
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_fill_1 VDD VSS
+.ends
