@@ -15,7 +15,8 @@ and its circuits, and simulated them in benches of its own. W1 to W4 come from t
 the soft start that C3 added to the error amplifier. Its reviewer read only the specification and
 the changed plan, and simulated the amplifier in a bench of its own. L1 was found by the
 sequencer's testbench, whose reference model was written from the plan's description of the
-sequencer. T1 comes from a mismatch run of the wake-up with the sequencer.
+sequencer. T1 and T2 come from runs of the macro with the sequencer: the wake-up over mismatch,
+and power-down with the routed sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +46,7 @@ sequencer. T1 comes from a mismatch run of the wake-up with the sequencer.
        the power-down bench.
      - Blocks ipd
      - One kit clock gate (sg13g2_lgcp_1) in front of every flop, enabled by en or a state other
-       than OFF. The pd bench runs the sequencer's gate-level netlist at transistor level with the
+       than OFF. The pd bench runs the routed sequencer's netlist at transistor level with the
        clock running.
      - pd at ff_hot
    * - R4
@@ -352,3 +353,10 @@ sequencer. T1 comes from a mismatch run of the wake-up with the sequencer.
      - Product failure
      - TIMEOUT ends 200 cycles after release, 5.34 us after en, beyond the wake-up limit.
      - timeout_false, timeout_false_mc
+   * - T2
+     - With the routed sequencer at transistor level, power-down is 5.86 uA at ff_hot: 33 hold
+       delay cells, port and clock buffers leak.
+     - Blocks ipd
+     - Setup-only clock uncertainty, area mapping, no port buffers, sg13g2_buf_1 clock tree:
+       4.77 uA.
+     - pd at ff_hot

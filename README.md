@@ -114,7 +114,7 @@ dropout, which comes from the corrected dropout bench (doc/failures.md), and its
 | ldo_pass area | 2475 um2 | 5093 um2 |
 | Ground current at 50 uA, tt | 17.8 uA | 19.3 uA |
 | Ground current at 2 mA, tt | 35.4 uA | 50.5 uA |
-| Power-down current, ff_hot | 4.13 uA | 4.62 uA |
+| Power-down current, ff_hot, with a plain synthesis of the sequencer | 4.13 uA | 4.62 uA |
 | Dropout at ss_cold | 108.6 mV (corrected bench) | 125.9 mV |
 | Supply rejection at 1 MHz, worst | 5.3 dB | 20.5 dB |
 | Least supply rejection, 1 kHz to 100 MHz | -3.1 dB | 2.5 dB |
@@ -225,12 +225,24 @@ times the routed layout with both corners' Liberty loaded, OpenRCX parasitics an
 early and 1.05 late. The work folders go under the run's folder, or build/flow when you run the
 script by hand.
 
+Every cell of the routed sequencer leaks while the macro is powered down, so the flow is set for
+few and small cells. The clock uncertainty of 0.25 ns applies to setup only, because hold is
+checked between a launch and a capture on the same edge, where jitter cancels, and after clock-tree
+synthesis the skew is propagated. The repair's hold margin of 0.1 ns still applies and is met
+without delay cells. Cells are mapped for area (ABC_AREA), the ports are left unbuffered
+(DONT_BUFFER_PORTS), because kit buffers drive and take them at the macro's edge, and the clock
+tree after the clock gate uses sg13g2_buf_1 (CTS_BUF_LIST). The routed block has 137 cells in
+2088 um2 (23 flops, the clock gate and 5 clock buffers) on a die of 117.3 by 117.3 um. The build
+writes it at transistor level (build/seq/kreslo_seq_routed.spice, by scripts/seq_routed.tcl and
+scripts/seq_netlist.py), and the pd bench runs that netlist with the clock running. At ff_hot the
+sequencer draws 2.52 uA of the macro's 4.77 uA in power-down.
+
 | Figure | Value | Where |
 |---|---|---|
 | Failures against the model | 0 | RTL and netlist |
 | Unknown outputs after reset | 0 | RTL and netlist |
-| Worst setup slack | 14.78 ns | slow, timeout to its output |
-| Worst hold slack | 0.070 ns | fast, removal of the internal reset at pg_sync[1] |
+| Worst setup slack | 14.61 ns | slow, ready to its output |
+| Worst hold slack | 0.132 ns | fast, removal of the internal reset at pg_high[1] |
 | Violations after detailed routing | 0 | |
 
 The figures come from the same `make test` run as the results table, in which the flow took
@@ -246,12 +258,13 @@ about 70 s on 2 cores.
 | `make lef` | Writes the LEF abstract of each drawn block into build/lef with layout/kreslo_lef.py (part of `make build`) |
 | `make lef-test` | Runs the LEF writer's tests (part of `make test`) |
 | `make flow-test` | Tests the flow script's report parsing (part of `make test`) |
+| `make seq-netlist-test` | Tests the sequencer's netlist writer (part of `make test`) |
 | `make model-test` | Tests the model's arithmetic and parsing (part of `make test`) |
 | `make model-records` | Runs the model over line, load and noise at the three corners and writes doc/model.md and its plots, outside CI |
 | `make rules` | Measures LU.b and the wide-line spacing rules on every drawn block with layout/check_rules.py |
 | `make png` | Renders the layout pictures in doc/ from the GDS |
 | `make plots` | Simulates the reg, loop, step, wakeup and psrr benches at the three corners and writes the datasheet's plots in doc/ with doc/plots.py |
-| `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow (part of `make build`, which writes the routed netlist for the pd bench) |
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 | `make noise-split` | Runs .noise on the schematics at the three corners and both loads, and prints each device group's white and flicker noise from 10 Hz to 1 MHz with scripts/noise_split.py, outside CI |
 | `make noise-split-test` | Tests the noise split's parsing and grouping (part of `make test`) |
@@ -277,4 +290,4 @@ prints, with the reason for each item.
 | signoff/ | The sign-off configuration, the locked limits and the open items |
 | layout/ | The layout script of the drawn blocks, the rule measurement, the LEF abstract writer with its port tables (layout/ports), and the picture renderer |
 | doc/ | The datasheet and its plots with their generator, the model's records, the design review, the design failures, the crossings and the layout pictures |
-| tests/ | Planted faults, the tests of the model, the rule measurement, the LEF writer, the flow script's parsing and the noise split, and their cases (tests/cases) |
+| tests/ | Planted faults, the tests of the model, the rule measurement, the LEF writer, the flow script's parsing, the sequencer's netlist writer and the noise split, and their cases (tests/cases) |

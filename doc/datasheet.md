@@ -185,8 +185,10 @@ sample (wakeup bench, `signoff sim signoff/kreslo.toml wakeup --corner ss_cold -
 
 In power-down (en low) the bias is off, the clamp holds the pass gate at VDD, PG is held low and
 no flop of the sequencer is clocked, because the clock gate's enable is low. The power-down
-current above includes the sequencer's gate-level netlist at transistor level with the clock
-running, and the pass device's leakage at ff_hot, which dominates it.
+current above includes the routed sequencer, the flow's netlist of 137 cells written at transistor
+level, with the clock running. At ff_hot the sequencer draws 2.52 uA of it, mostly the leakage of
+its 23 flops and the clock gate's load on the running clock, and the pass device's leakage most of
+the rest.
 
 ![Wake-up](plot_wakeup.png)
 
@@ -198,16 +200,17 @@ The grey band is VOUT within 2 % of 0.90 V.*
 ldo_ea, ldo_pass and ldo_div are drawn from the kit's PCells and pass the kit's DRC deck and LVS
 on their own (`signoff run signoff/CELL.toml`). ldo_bias and ldo_pg are not drawn yet. The
 sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`) at 30 % core
-utilisation, with 2901 um2 of standard cells, no violation left after detailed routing, and a worst
-slack of 14.78 ns for setup and 0.070 ns for hold over the slow and fast corners with a 5 % derate
-(flow bench in the same run as the electrical table).
+utilisation, with 137 cells in 2088 um2, no violation left after detailed routing, and a worst
+slack of 14.61 ns for setup and 0.132 ns for hold over the slow and fast corners with a 5 % derate
+(flow bench in the same run as the electrical table). The flow maps for area and adds no port
+buffers and no hold delay cells, because every cell leaks in power-down.
 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | ldo_ea | 33.1 | 91.2 | 3013 |
 | ldo_pass | 108.7 | 46.9 | 5093 |
 | ldo_div | 242.3 | 7.7 | 1865 |
-| kreslo_seq | 121.2 | 121.2 | 14685 |
+| kreslo_seq | 117.3 | 117.3 | 13759 |
 
 The pass device's VDD and VOUT straps add 0.37 and 0.26 ohm between the pins and the farthest
 finger. Route VDD and VOUT to the ldo_pass pins on wide metal, because each ohm in series with

@@ -302,3 +302,16 @@ bench with `--samples 100` on the 160-cycle RTL). The corner runs had shown 0.29
 because they carry no mismatch. The timeout now ends 200 cycles after release, 5.34 us after en and
 beyond the wake-up limit, so it flags only a wake-up that has missed the limit. The same 100
 samples then raised no TIMEOUT, and the rows timeout_false and timeout_false_mc keep the count at 0.
+
+## Routed sequencer broke the power-down limit
+The pd bench ran a plain Yosys synthesis of the sequencer (111 cells), while the flow ships a routed
+block of 190 cells. In clock-tree synthesis the hold repair found 25 endpoints under its 0.1 ns
+margin, because the SDC's 0.25 ns clock uncertainty applied to hold as well as setup, and it
+inserted 33 sg13g2_dlygate4sd3_1 cells, each leaking about 24 nA at ff_hot. The flow had also
+buffered every port and built the clock tree from sg13g2_buf_4. With the routed block at transistor
+level the sequencer drew 3.61 uA and the macro 5.86 uA at ff_hot against 5 uA (pd bench). Three
+changes were measured in turn at ff_hot. The uncertainty on setup alone, with the repair's 0.1 ns
+hold margin kept, left no delay cell (5.04 uA, hold slack 0.121 ns). Area mapping and unbuffered
+ports then gave 4.91 uA, and sg13g2_buf_1 in the clock tree 4.77 uA, of which the sequencer draws
+2.52 uA, with 0.132 ns of hold slack. Area mapping alone was worth 0.05 uA, and sg13g2_buf_2 in the
+clock tree gave 4.82 uA.
