@@ -46,7 +46,7 @@ The macro is `kreslo_ldo` (VDD VSS VREF EN_BIAS CLAMP_N VOUT PG) in spice/kreslo
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/kreslo.toml` in `make test` at revision
-35a0dad, run by .ci/run on a clean clone, whose verdict is SIGNOFF PASS. Every analog row simulates ldo_ea, ldo_pass and ldo_div from
+3541e71, run by .ci/run on a clean clone, whose verdict is SIGNOFF PASS. Every analog row simulates ldo_ea, ldo_pass and ldo_div from
 their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with their
 wire loads. signoff marks such a mixed run "on the schematic". The model row compares the Python
 model (doc/model.md) with the transistors, and the sequencer's rows come from its testbenches and
@@ -66,14 +66,14 @@ maximum.
 | Bias current within 5% of its final value after enable, inside the sequencer's 64-cycle settle count at 50 MHz | at most 1.28 | 0.33447 | us | ss_cold | 0.051723 | 0.33447 | met on the schematic |
 | Ground current at 2 mA | at most 100 | 50.495 | uA | tt iload=0.002 | 50.495 | 50.495 | met on the schematic |
 | Ground current at 50 uA | at most 40 | 19.313 | uA | tt iload=5e-05 | 19.313 | 19.313 | met on the schematic |
-| Power-down supply current | at most 5 | 4.6248 | uA | ff_hot | 4.6248 | 4.6248 | met on the schematic |
+| Power-down supply current | at most 5 | 4.7721 | uA | ff_hot | 4.7721 | 4.7721 | met on the schematic |
 | Supply rejection at 100 kHz | at least 25 | 33.846 | dB | ss_cold iload=0.002 | 33.846 | 46.481 | met on the schematic (stretch) |
 | Output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 100.74 | uV | ff_hot iload=5e-05 | 59.618 | 100.74 | missed on the schematic (stretch) |
 | Model against transistors on output voltage at 1.08 V and 2 mA | at most 5 | 0.12068 | mV | ff_hot iload=0.002 vdd=1.08 | 0.051581 | 0.12068 | met on the schematic |
 | Sequencer: failures of the self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer: unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 14.776 | ns | tt | 14.776 | 14.776 | met |
-| Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0704 | ns | tt | 0.0704 | 0.0704 | met |
+| Sequencer layout: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 14.613 | ns | tt | 14.613 | 14.613 | met |
+| Sequencer layout: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.132 | ns | tt | 0.132 | 0.132 | met |
 | Sequencer layout: violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Static error at most 10 mV below 0.900 V over line, load and every corner, so power-good keeps its margin | at least 0.89 | 0.89674 | V | ss_cold iload=0.002 vdd=1.08 | 0.89674 | 0.90196 | met on the schematic |
 | Output voltage at 2 mA and 1.08 V with slow devices at 105 C, where gate drive is least | at least 0.873, at most 0.927 | 0.89475 | V | ss_cold iload=0.002 temp=105 vdd=1.08 | 0.89475 | 0.89475 | met on the schematic |
@@ -85,6 +85,8 @@ maximum.
 | Output no more than 2 % below 0.900 V from READY on, through wake-up | at least 0.882 | 0.89648 | V | ss_cold iload=0.002 | 0.89648 | 0.9014 | met on the schematic |
 | Output no more than 2 % above 0.900 V from READY on, through wake-up | at most 0.918 | 0.90489 | V | ff_hot iload=5e-05 | 0.89674 | 0.90489 | met on the schematic |
 | Peak output after the clamp releases, through wake-up | at most 0.927 | 0.90489 | V | ff_hot iload=5e-05 | 0.89703 | 0.90489 | met on the schematic |
+| Wake-ups that meet 5 us but raise TIMEOUT, with the sequencer | at most 0 | 0 |  | tt iload=5e-05 | 0 | 0 | met on the schematic |
+| Mismatch samples at 1.08 V, slow, -40 C and 2 mA whose wake-up meets 5 us but raises TIMEOUT | at most 0 | 0 |  | ss_cold iload=0.002 sample 1 | 0 | 0 | met on the schematic |
 | Supply rejection at 1 MHz, where a ring oscillator on the output turns ripple into jitter | at least 20 | 20.544 | dB | tt iload=5e-05 | 20.544 | 28.122 | met on the schematic |
 | Least supply rejection from 1 kHz to 20 MHz, so that no band amplifies the ripple | at least 6 | 7.6392 | dB | ss_cold iload=0.002 | 7.6392 | 12.438 | met on the schematic |
 | Least supply rejection from 20 to 100 MHz, no gain, where the pass's gds against 20 pF sets the floor | at least 0 | 2.4605 | dB | tt iload=0.002 | 2.4605 | 17.153 | met on the schematic |
@@ -128,7 +130,7 @@ figures are those of the design review (C5), from a swept bench on that design.
 ldo_ea, ldo_pass and ldo_div are drawn by layout/kreslo_layout.py from the kit's PCells, one short
 function a block, and flattened so that Magic extracts plain geometry with the schematic's port
 order. ldo_bias, ldo_pg and the macro wrappers stay schematics. The figures come from
-`signoff run signoff/CELL.toml` at revision 35a0dad: DRC with the kit's deck finds no error, LVS
+`signoff run signoff/CELL.toml` at revision 3541e71: DRC with the kit's deck finds no error, LVS
 matches with no waiver, and the wiring capacitance is Magic's extraction (capacitance only).
 
 | Block | Size | Area | Wiring | Floorplan |
@@ -139,7 +141,7 @@ matches with no waiver, and the wiring capacitance is Magic's extraction (capaci
 
 layout/check_rules.py measures two rules that the kit's deck does not check in full on every drawn
 block: LU.b (every part of an N+ area outside an N-well within 20 um of a substrate tie) and the
-spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation at revision 35a0dad (`make rules` in `make test`).
+spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It finds no violation at revision 3541e71 (`make rules` in `make test`).
 
 ![ldo_ea](doc/layout_ldo_ea.png)
 ![ldo_pass](doc/layout_ldo_pass.png)
@@ -246,7 +248,7 @@ sequencer draws 2.52 uA of the macro's 4.77 uA in power-down.
 | Violations after detailed routing | 0 | |
 
 The figures come from the same `make test` run as the results table, in which the flow took
-about 70 s on 2 cores.
+about 106 s on 2 cores.
 
 ## Use
 
@@ -268,6 +270,9 @@ about 70 s on 2 cores.
 | `make crossings` | Runs the shortest benches at six more corners (doc/crossings.md), outside CI |
 | `make noise-split` | Runs .noise on the schematics at the three corners and both loads, and prints each device group's white and flicker noise from 10 Hz to 1 MHz with scripts/noise_split.py, outside CI |
 | `make noise-split-test` | Tests the noise split's parsing and grouping (part of `make test`) |
+
+On 8 cores `.ci/run` took 64 minutes at revision 3541e71. Most of it goes to the wakeup bench's 100
+mismatch samples and to the pd bench, whose routed sequencer has 1,262 transistors.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow in `$FLOW_HOME`, KLayout (with its Python module in
 `$PYTHON_EXE`), Magic, Netgen, Python 3 with NumPy (and matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the design machines. signoff judges every

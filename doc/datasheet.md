@@ -73,7 +73,7 @@ resistance and capacitance, 1.32 V, 105 C). Typical is the tt corner. Where a ro
 every corner is also run at 1.08, 1.2 and 1.32 V. ldo_ea, ldo_pass and ldo_div are simulated from
 their extracted layouts (Magic, capacitance only) and ldo_bias and ldo_pg as schematics with
 estimated wire loads, and "extracted" in the last column means this mix. The figures come from `signoff run signoff/kreslo.toml` in `make test` at
-revision 35a0dad (.ci/run on a clean clone, SIGNOFF PASS), from its rows and from the bench outputs
+revision 3541e71 (.ci/run on a clean clone, SIGNOFF PASS), from its rows and from the bench outputs
 of the same run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
@@ -98,7 +98,7 @@ of the same run.
 | Ground current | 2 mA |  | 50.5 |  | uA | at most 100 | extracted |
 | Ground current, operating point | 50 uA | 13.6 | 19.3 | 29.3 | uA |  | extracted |
 | Ground current, operating point | 2 mA | 45.9 | 50.5 | 60.8 | uA |  | extracted |
-| Power-down supply current | ff_hot, clock running |  |  | 4.62 | uA | at most 5 | extracted |
+| Power-down supply current | ff_hot, clock running |  |  | 4.77 | uA | at most 5 | extracted, with the routed sequencer at transistor level |
 | Supply rejection at 100 kHz | 50 uA | 40.2 | 40.5 | 40.9 | dB | at least 25 (stretch) | extracted |
 | Supply rejection at 100 kHz | 2 mA | 33.8 | 44.8 | 46.5 | dB | at least 25 (stretch) | extracted |
 | Supply rejection at 1 MHz | 50 uA | 20.5 | 20.5 | 20.8 | dB | at least 20 | extracted |
@@ -110,6 +110,7 @@ of the same run.
 | Output noise, 10 Hz to 1 MHz | 50 uA, estimate from .noise | 71.1 | 84.4 | 100.7 | uVrms | at most 60 (stretch, missed) | extracted |
 | Output noise, 10 Hz to 1 MHz | 2 mA, estimate from .noise | 59.6 | 73.5 | 92.6 | uVrms | at most 60 (stretch, missed) | extracted |
 | Wake-up, en to READY with VOUT within 2 % | 2 mA | 2.98 | 3.46 | 4.30 | us | at most 5 | extracted, with the sequencer's RTL |
+| Wake-up over 100 mismatch samples, ss_cold | 2 mA | 3.98 | 4.29 | 4.70 | us | at most 5 | extracted, with the sequencer's RTL (typical is the mean) |
 | Bias start-up to within 5 % |  | 0.05 | 0.05 | 0.33 | us | at most 1.28 | extracted |
 | Output from READY on, through wake-up | 50 uA and 2 mA | 0.8965 |  | 0.9049 | V | 0.882 to 0.918 | extracted, with the sequencer's RTL |
 | Peak output after clamp release | 50 uA and 2 mA |  |  | 0.9049 | V | at most 0.927 | extracted, with the sequencer's RTL |
