@@ -35,7 +35,7 @@ def main():
     parser.add_argument("json", help="Yosys JSON of the mapped design")
     parser.add_argument("kit", help="the kit's standard-cell SPICE")
     parser.add_argument("--top", default="kreslo_seq")
-    parser.add_argument("--name", default="kreslo_seq_gl")
+    parser.add_argument("--name", required=True, help="name of the subcircuit")
     parser.add_argument("--ports", help="port order of the subcircuit, comma-separated, every port once")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args()
